@@ -1,0 +1,135 @@
+.. ===========================================================================
+.. design_review.rst           Faults found in the plan and their fixes
+.. ===========================================================================
+
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who read
+only the specification, the plan and the locked limits. Each finding below
+was shown with a worked case. A second reading of the plan added two cases
+(R1 and R2 in the table). The table gives the failing case, its severity,
+the fix that the design now carries, and the test or run that covers it.
+Where that test needs the real-number model or a drawn cell, which are not
+built yet, the entry says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Turning each feedback capacitor over carries its plate parasitics
+       across, so the pole moves out by 2 to 3% in R2, and the stored common
+       mode flips and drives the summing nodes to 0.54 V.
+     - high
+     - The P-side and N-side feedback capacitors of a bank exchange places,
+       each keeping its top plate on an output (bank1 and bank2 schematics).
+     - loop bench, summing-node common mode ``loop.sum_cm_v`` (row
+       ``summing_cm``); the pole row with extracted bank parasitics is not
+       built yet (model).
+   * - 2
+     - With only VCM = 0.6 V the PMOS input pair has no headroom at
+       slow_cold and the NMOS top-plate switches are off.
+     - high
+     - VCMI = 0.25 V from the bench sets the summing nodes and top plates.
+     - every transistor row at slow_cold.
+   * - 3
+     - The settling budget left out the switches. With 400 and 200 ohm in
+       series with Cs1 and Cf1, a single-pole R1 reaches 0.1% only after
+       6.3 ns.
+     - high
+     - 5.2 ns covers the closed loop with its switches, beta GBW of at least
+       350 MHz, switch lengths from the device sweep.
+     - settle bench (``settle.error_pct``) on res1 and res2 with their real
+       banks, the bit arriving 0.7 ns into the phase.
+   * - 4
+     - No SNDR budget. A -60 dBc image alone takes SNDR to 56.6 dB, and an
+       fs/4 spur at -40 dBFS to 34 dB.
+     - high
+     - SNDR budget line, image at most -72 dBc, exchange-state spur at most
+       -75 dBFS, SNDR judged at the worst of three in-band tones. The 64 dB
+       stretch row lies above this noise transfer function's ideal ceiling.
+     - model rows sndr and image, not built yet.
+   * - 5
+     - A flat 128-clock correlation leaves the window edges unshaped, so
+       I^2 + Q^2 spans -0.98 to +0.60 dB over start states and a part 1.2 dB
+       low still passes half the time.
+     - high
+     - Triangle weights from two cascaded 64-clock sums, limits 8.42e5 and
+       1.334e6.
+     - tone_check RTL; the logic bench with tones 0.8 dB and 1.2 dB off is
+       not built yet; testmode bench (``testmode.pass_clocks``).
+   * - 6
+     - The test logic would sample DOUT on the edge where it changes, and a
+       fifth of early bits pulls I^2 + Q^2 below the window.
+     - medium
+     - BIT is registered and TONE launched at mid-period.
+     - testmode bench with set bridge delays; the flow's slack rows are not
+       built yet.
+   * - 7
+     - A minimum-length input pair regenerates in about 5 ns at slow_cold,
+       and the SR latch then hands R1's DAC the previous bit, after which
+       the loop diverges.
+     - high
+     - Comparator lengths from the device sweep, and R1's DAC switches
+       enabled only by the comparator's decided outputs with P1.
+     - quant bench, row ``comparator_delay`` (at most 0.7 ns down to 1 mV at
+       every corner), and the function row.
+   * - 8
+     - One OTA sized for R1 crosses at 570 MHz with 38 degrees in R2's
+       lighter loop.
+     - medium
+     - R2 has its own scaled OTA, ota2.
+     - stability bench, rows phase_margin and cm_phase_margin, both OTAs.
+   * - 9
+     - R2's bank sequence, read as sampling and transferring on one bank in
+       one period, gives poles at 1.31.
+     - medium
+     - Both banks' sequences are listed phase by phase, and the clock
+       generator's windows realise them.
+     - function row; the ideal model run against the phase table is not
+       built yet.
+   * - 10
+     - The power budget was about half of need.
+     - medium
+     - Ct leaves the summing node in normal mode, OTAs sized from the
+       largest step, 5.0 mW budget.
+     - power row (``loop.power_mw``).
+   * - 11
+     - At k1 = 0.5 the overshoot leaves 19 mV below the 0.3 V headroom
+       limit.
+     - medium
+     - k1 = 0.4 and a 50 mV allowance for overshoot and common-mode error.
+     - headroom rows (``loop.headroom_v``).
+   * - 12
+     - Loop, testmode and a separate agreement run at four corners took 90
+       to 105 minutes on two cores.
+     - high
+     - Agreement from the loop bench's own run, 260-clock testmode, short
+       fault benches.
+     - CI run time, recorded in the README.
+   * - R1
+     - Each bank's exchange state repeats every four clocks, so an injection
+       difference between its two feedback capacitors is an fs/4 input at
+       the centre of the band. 0.3 fC on 1 pF is -62.5 dBFS, and SNDR falls
+       below 57 dB while a model without injection or noise still passes.
+     - high
+     - The model must take the exchange-state charge difference from the
+       extracted bank1 with mismatch, the bank-dependent injection and the
+       noise bench's figure before SNDR and image are computed, and the
+       spur budget must count 0.45 dB at -75 dBFS.
+     - not built yet (model), listed in ``signoff/pending``.
+   * - R2
+     - Cs2 = 0.25 pF with Cf2 = 0.5 pF gives a y1 coefficient of 0.5 where
+       k2/k1 = 0.625 is needed, so the DAC term of R2 is 1.25 times too
+       strong and the NTF is no longer (1 + z^-2)^2.
+     - high
+     - Cs2 = 0.3125 pF, so that Cs2/Cd2 = 1/k1 = 2.5 with Cd2 = 0.125 pF
+       and Cf2 = 0.5 pF. The model is to take Cs2/Cf2 and Cd2/Cf2 apart
+       from the bank2 netlist.
+     - bank2 schematic; row ``r2_ratio`` on the settle bench.

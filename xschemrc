@@ -1,0 +1,6 @@
+# ============================================================================
+# xschemrc                     xschem set-up for the IFDSM cells
+# ============================================================================
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/cells
