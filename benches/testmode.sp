@@ -14,7 +14,7 @@ IFDSM test mode with tone_check co-simulated
 * Supplies, references and input
 * ----------------------------------------------------------------------------
 
-vvdd   vdd       0     {vdd}
+vvdd   vdd       0     pwl(0 0 0.5n {vdd})
 vvss   vss       0     0
 
 vrefp  refp_src  0     0.80
@@ -83,9 +83,13 @@ abridge_out [tone_d pass_d done_d]        [tone_drive pass done]             to_
 .csparam half   = {vdd / 2}
 .csparam period = {period}
 
+* The clock generator's latches leave no DC solution, so the supply ramps
+* from zero under uic. The tolerances are those of the loop bench.
+.options reltol=1e-3 trtol=10 method=gear klu
+
 .control
 save v(pass) v(test_en)
-tran 0.1n 3.25u
+tran 0.5n 3.25u 0 0.5n uic
 
 * Clocks counted as rising edges between test start and the pass flag
 meas tran t_start when v(test_en) = $&half rise = 1

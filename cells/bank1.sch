@@ -9,6 +9,7 @@ V {}
 S {}
 E {}
 T {Port order is the order of the pins below.} -600 -470 0 0 0.3 0.3 {}
+T {Fingers are 8 um wide at most, because the kit devices carry less current per micron in wider single fingers.} -600 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VINP}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=VINN}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=SUMP}
@@ -190,7 +191,7 @@ C {lab_pin.sym} 2800 620 0 0 {name=l114 lab=cfy_oa}
 C {lab_pin.sym} 2800 680 0 0 {name=l115 lab=cfy_sa}
 T {Cf1, its exchange partner} 2950 630 0 0 0.25 0.25 {}
 T {bank A sampling capacitor switches} 3500 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=Mcptsa l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 0 0 0 {name=Mcptsa l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l116 lab=csp_ta}
 C {lab_pin.sym} 3480 0 0 0 {name=l117 lab=tea}
 C {lab_pin.sym} 3520 30 0 1 {name=l118 lab=SUMN}
@@ -208,7 +209,7 @@ C {lab_pin.sym} 3480 260 0 0 {name=l125 lab=sina}
 C {lab_pin.sym} 3520 290 0 1 {name=l126 lab=VINP}
 C {lab_pin.sym} 3520 260 0 1 {name=l127 lab=VSS}
 T {input, 0.4 to 0.8 V} 3650 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3580 260 0 0 {name=Mcpbiap l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 260 0 0 {name=Mcpbiap l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3600 290 0 1 {name=l128 lab=VINP}
 C {lab_pin.sym} 3560 260 0 0 {name=l129 lab=sinia}
 C {lab_pin.sym} 3600 230 0 1 {name=l130 lab=csp_ba}
@@ -230,18 +231,18 @@ C {lab_pin.sym} 3480 520 0 0 {name=l141 lab=tda}
 C {lab_pin.sym} 3520 550 0 1 {name=l142 lab=VREFP}
 C {lab_pin.sym} 3520 520 0 1 {name=l143 lab=VSS}
 T {VREFP, PMOS does the work at 0.8 V} 3650 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3580 520 0 0 {name=Mcpbpap l=0.3u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 520 0 0 {name=Mcpbpap l=0.3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3600 550 0 1 {name=l144 lab=VREFP}
 C {lab_pin.sym} 3560 520 0 0 {name=l145 lab=tdia}
 C {lab_pin.sym} 3600 490 0 1 {name=l146 lab=csp_ba}
 C {lab_pin.sym} 3600 520 0 1 {name=l147 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 650 0 0 {name=Mcpbna l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 650 0 0 {name=Mcpbna l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 620 0 1 {name=l148 lab=csp_ba}
 C {lab_pin.sym} 3480 650 0 0 {name=l149 lab=tdba}
 C {lab_pin.sym} 3520 680 0 1 {name=l150 lab=VREFN}
 C {lab_pin.sym} 3520 650 0 1 {name=l151 lab=VSS}
 T {VREFN, 0.4 V} 3650 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 780 0 0 {name=Mcntsa l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 780 0 0 {name=Mcntsa l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 750 0 1 {name=l152 lab=csn_ta}
 C {lab_pin.sym} 3480 780 0 0 {name=l153 lab=tea}
 C {lab_pin.sym} 3520 810 0 1 {name=l154 lab=SUMP}
@@ -256,7 +257,7 @@ C {lab_pin.sym} 3520 1010 0 1 {name=l160 lab=csn_ba}
 C {lab_pin.sym} 3480 1040 0 0 {name=l161 lab=sina}
 C {lab_pin.sym} 3520 1070 0 1 {name=l162 lab=VINN}
 C {lab_pin.sym} 3520 1040 0 1 {name=l163 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3580 1040 0 0 {name=Mcnbiap l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 1040 0 0 {name=Mcnbiap l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3600 1070 0 1 {name=l164 lab=VINN}
 C {lab_pin.sym} 3560 1040 0 0 {name=l165 lab=sinia}
 C {lab_pin.sym} 3600 1010 0 1 {name=l166 lab=csn_ba}
@@ -276,12 +277,12 @@ C {lab_pin.sym} 3520 1270 0 1 {name=l176 lab=csn_ba}
 C {lab_pin.sym} 3480 1300 0 0 {name=l177 lab=tdba}
 C {lab_pin.sym} 3520 1330 0 1 {name=l178 lab=VREFP}
 C {lab_pin.sym} 3520 1300 0 1 {name=l179 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3580 1300 0 0 {name=Mcnbpap l=0.3u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 1300 0 0 {name=Mcnbpap l=0.3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3600 1330 0 1 {name=l180 lab=VREFP}
 C {lab_pin.sym} 3560 1300 0 0 {name=l181 lab=tdbia}
 C {lab_pin.sym} 3600 1270 0 1 {name=l182 lab=csn_ba}
 C {lab_pin.sym} 3600 1300 0 1 {name=l183 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1430 0 0 {name=Mcnbna l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1430 0 0 {name=Mcnbna l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 1400 0 1 {name=l184 lab=csn_ba}
 C {lab_pin.sym} 3480 1430 0 0 {name=l185 lab=tda}
 C {lab_pin.sym} 3520 1460 0 1 {name=l186 lab=VREFN}
@@ -359,66 +360,66 @@ C {lab_pin.sym} 4180 1170 0 0 {name=l241 lab=stpa}
 C {lab_pin.sym} 4220 1200 0 1 {name=l242 lab=VREFN}
 C {lab_pin.sym} 4220 1170 0 1 {name=l243 lab=VSS}
 T {bank A feedback capacitor exchange} 4900 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=Mfxo0an l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=Mfxo0an l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 -30 0 1 {name=l244 lab=cfx_oa}
 C {lab_pin.sym} 4880 0 0 0 {name=l245 lab=c0a}
 C {lab_pin.sym} 4920 30 0 1 {name=l246 lab=OUTP}
 C {lab_pin.sym} 4920 0 0 1 {name=l247 lab=VSS}
 T {to OUTP straight, mid-rail so NMOS-weighted and long} 5050 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4980 0 0 0 {name=Mfxo0ap l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4980 0 0 0 {name=Mfxo0ap l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5000 30 0 1 {name=l248 lab=OUTP}
 C {lab_pin.sym} 4960 0 0 0 {name=l249 lab=c0ia}
 C {lab_pin.sym} 5000 -30 0 1 {name=l250 lab=cfx_oa}
 C {lab_pin.sym} 5000 0 0 1 {name=l251 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 130 0 0 {name=Mfxs0a l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 130 0 0 {name=Mfxs0a l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 100 0 1 {name=l252 lab=cfx_sa}
 C {lab_pin.sym} 4880 130 0 0 {name=l253 lab=c0a}
 C {lab_pin.sym} 4920 160 0 1 {name=l254 lab=SUMN}
 C {lab_pin.sym} 4920 130 0 1 {name=l255 lab=VSS}
 T {to SUMN straight} 5050 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 260 0 0 {name=Mfxo1an l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 260 0 0 {name=Mfxo1an l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 230 0 1 {name=l256 lab=cfx_oa}
 C {lab_pin.sym} 4880 260 0 0 {name=l257 lab=c1a}
 C {lab_pin.sym} 4920 290 0 1 {name=l258 lab=OUTN}
 C {lab_pin.sym} 4920 260 0 1 {name=l259 lab=VSS}
 T {to OUTN exchanged} 5050 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4980 260 0 0 {name=Mfxo1ap l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4980 260 0 0 {name=Mfxo1ap l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5000 290 0 1 {name=l260 lab=OUTN}
 C {lab_pin.sym} 4960 260 0 0 {name=l261 lab=c1ia}
 C {lab_pin.sym} 5000 230 0 1 {name=l262 lab=cfx_oa}
 C {lab_pin.sym} 5000 260 0 1 {name=l263 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 390 0 0 {name=Mfxs1a l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 390 0 0 {name=Mfxs1a l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 360 0 1 {name=l264 lab=cfx_sa}
 C {lab_pin.sym} 4880 390 0 0 {name=l265 lab=c1a}
 C {lab_pin.sym} 4920 420 0 1 {name=l266 lab=SUMP}
 C {lab_pin.sym} 4920 390 0 1 {name=l267 lab=VSS}
 T {to SUMP exchanged} 5050 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 520 0 0 {name=Mfyo0an l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 520 0 0 {name=Mfyo0an l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 490 0 1 {name=l268 lab=cfy_oa}
 C {lab_pin.sym} 4880 520 0 0 {name=l269 lab=c0a}
 C {lab_pin.sym} 4920 550 0 1 {name=l270 lab=OUTN}
 C {lab_pin.sym} 4920 520 0 1 {name=l271 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4980 520 0 0 {name=Mfyo0ap l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4980 520 0 0 {name=Mfyo0ap l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5000 550 0 1 {name=l272 lab=OUTN}
 C {lab_pin.sym} 4960 520 0 0 {name=l273 lab=c0ia}
 C {lab_pin.sym} 5000 490 0 1 {name=l274 lab=cfy_oa}
 C {lab_pin.sym} 5000 520 0 1 {name=l275 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 650 0 0 {name=Mfys0a l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 650 0 0 {name=Mfys0a l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 620 0 1 {name=l276 lab=cfy_sa}
 C {lab_pin.sym} 4880 650 0 0 {name=l277 lab=c0a}
 C {lab_pin.sym} 4920 680 0 1 {name=l278 lab=SUMP}
 C {lab_pin.sym} 4920 650 0 1 {name=l279 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 780 0 0 {name=Mfyo1an l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 780 0 0 {name=Mfyo1an l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 750 0 1 {name=l280 lab=cfy_oa}
 C {lab_pin.sym} 4880 780 0 0 {name=l281 lab=c1a}
 C {lab_pin.sym} 4920 810 0 1 {name=l282 lab=OUTP}
 C {lab_pin.sym} 4920 780 0 1 {name=l283 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4980 780 0 0 {name=Mfyo1ap l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4980 780 0 0 {name=Mfyo1ap l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5000 810 0 1 {name=l284 lab=OUTP}
 C {lab_pin.sym} 4960 780 0 0 {name=l285 lab=c1ia}
 C {lab_pin.sym} 5000 750 0 1 {name=l286 lab=cfy_oa}
 C {lab_pin.sym} 5000 780 0 1 {name=l287 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 910 0 0 {name=Mfys1a l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 910 0 0 {name=Mfys1a l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 880 0 1 {name=l288 lab=cfy_sa}
 C {lab_pin.sym} 4880 910 0 0 {name=l289 lab=c1a}
 C {lab_pin.sym} 4920 940 0 1 {name=l290 lab=SUMN}
@@ -556,7 +557,7 @@ C {lab_pin.sym} 7000 620 0 0 {name=l369 lab=cfy_ob}
 C {lab_pin.sym} 7000 680 0 0 {name=l370 lab=cfy_sb}
 T {Cf1, its exchange partner} 7150 630 0 0 0.25 0.25 {}
 T {bank B sampling capacitor switches} 7700 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 0 0 0 {name=Mcptsb l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 0 0 0 {name=Mcptsb l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7720 -30 0 1 {name=l371 lab=csp_tb}
 C {lab_pin.sym} 7680 0 0 0 {name=l372 lab=teb}
 C {lab_pin.sym} 7720 30 0 1 {name=l373 lab=SUMN}
@@ -574,7 +575,7 @@ C {lab_pin.sym} 7680 260 0 0 {name=l380 lab=sinb}
 C {lab_pin.sym} 7720 290 0 1 {name=l381 lab=VINP}
 C {lab_pin.sym} 7720 260 0 1 {name=l382 lab=VSS}
 T {input, 0.4 to 0.8 V} 7850 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7780 260 0 0 {name=Mcpbibp l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7780 260 0 0 {name=Mcpbibp l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7800 290 0 1 {name=l383 lab=VINP}
 C {lab_pin.sym} 7760 260 0 0 {name=l384 lab=sinib}
 C {lab_pin.sym} 7800 230 0 1 {name=l385 lab=csp_bb}
@@ -596,18 +597,18 @@ C {lab_pin.sym} 7680 520 0 0 {name=l396 lab=tdb}
 C {lab_pin.sym} 7720 550 0 1 {name=l397 lab=VREFP}
 C {lab_pin.sym} 7720 520 0 1 {name=l398 lab=VSS}
 T {VREFP, PMOS does the work at 0.8 V} 7850 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7780 520 0 0 {name=Mcpbpbp l=0.3u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7780 520 0 0 {name=Mcpbpbp l=0.3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7800 550 0 1 {name=l399 lab=VREFP}
 C {lab_pin.sym} 7760 520 0 0 {name=l400 lab=tdib}
 C {lab_pin.sym} 7800 490 0 1 {name=l401 lab=csp_bb}
 C {lab_pin.sym} 7800 520 0 1 {name=l402 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 650 0 0 {name=Mcpbnb l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 650 0 0 {name=Mcpbnb l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7720 620 0 1 {name=l403 lab=csp_bb}
 C {lab_pin.sym} 7680 650 0 0 {name=l404 lab=tdbb}
 C {lab_pin.sym} 7720 680 0 1 {name=l405 lab=VREFN}
 C {lab_pin.sym} 7720 650 0 1 {name=l406 lab=VSS}
 T {VREFN, 0.4 V} 7850 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 780 0 0 {name=Mcntsb l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 780 0 0 {name=Mcntsb l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7720 750 0 1 {name=l407 lab=csn_tb}
 C {lab_pin.sym} 7680 780 0 0 {name=l408 lab=teb}
 C {lab_pin.sym} 7720 810 0 1 {name=l409 lab=SUMP}
@@ -622,7 +623,7 @@ C {lab_pin.sym} 7720 1010 0 1 {name=l415 lab=csn_bb}
 C {lab_pin.sym} 7680 1040 0 0 {name=l416 lab=sinb}
 C {lab_pin.sym} 7720 1070 0 1 {name=l417 lab=VINN}
 C {lab_pin.sym} 7720 1040 0 1 {name=l418 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7780 1040 0 0 {name=Mcnbibp l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7780 1040 0 0 {name=Mcnbibp l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7800 1070 0 1 {name=l419 lab=VINN}
 C {lab_pin.sym} 7760 1040 0 0 {name=l420 lab=sinib}
 C {lab_pin.sym} 7800 1010 0 1 {name=l421 lab=csn_bb}
@@ -642,12 +643,12 @@ C {lab_pin.sym} 7720 1270 0 1 {name=l431 lab=csn_bb}
 C {lab_pin.sym} 7680 1300 0 0 {name=l432 lab=tdbb}
 C {lab_pin.sym} 7720 1330 0 1 {name=l433 lab=VREFP}
 C {lab_pin.sym} 7720 1300 0 1 {name=l434 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7780 1300 0 0 {name=Mcnbpbp l=0.3u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7780 1300 0 0 {name=Mcnbpbp l=0.3u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7800 1330 0 1 {name=l435 lab=VREFP}
 C {lab_pin.sym} 7760 1300 0 0 {name=l436 lab=tdbib}
 C {lab_pin.sym} 7800 1270 0 1 {name=l437 lab=csn_bb}
 C {lab_pin.sym} 7800 1300 0 1 {name=l438 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 1430 0 0 {name=Mcnbnb l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 1430 0 0 {name=Mcnbnb l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7720 1400 0 1 {name=l439 lab=csn_bb}
 C {lab_pin.sym} 7680 1430 0 0 {name=l440 lab=tdb}
 C {lab_pin.sym} 7720 1460 0 1 {name=l441 lab=VREFN}
@@ -725,66 +726,66 @@ C {lab_pin.sym} 8380 1170 0 0 {name=l496 lab=stpb}
 C {lab_pin.sym} 8420 1200 0 1 {name=l497 lab=VREFN}
 C {lab_pin.sym} 8420 1170 0 1 {name=l498 lab=VSS}
 T {bank B feedback capacitor exchange} 9100 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 0 0 0 {name=Mfxo0bn l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 0 0 0 {name=Mfxo0bn l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 -30 0 1 {name=l499 lab=cfx_ob}
 C {lab_pin.sym} 9080 0 0 0 {name=l500 lab=c0b}
 C {lab_pin.sym} 9120 30 0 1 {name=l501 lab=OUTP}
 C {lab_pin.sym} 9120 0 0 1 {name=l502 lab=VSS}
 T {to OUTP straight, mid-rail so NMOS-weighted and long} 9250 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9180 0 0 0 {name=Mfxo0bp l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9180 0 0 0 {name=Mfxo0bp l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9200 30 0 1 {name=l503 lab=OUTP}
 C {lab_pin.sym} 9160 0 0 0 {name=l504 lab=c0ib}
 C {lab_pin.sym} 9200 -30 0 1 {name=l505 lab=cfx_ob}
 C {lab_pin.sym} 9200 0 0 1 {name=l506 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 130 0 0 {name=Mfxs0b l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 130 0 0 {name=Mfxs0b l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 100 0 1 {name=l507 lab=cfx_sb}
 C {lab_pin.sym} 9080 130 0 0 {name=l508 lab=c0b}
 C {lab_pin.sym} 9120 160 0 1 {name=l509 lab=SUMN}
 C {lab_pin.sym} 9120 130 0 1 {name=l510 lab=VSS}
 T {to SUMN straight} 9250 110 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 260 0 0 {name=Mfxo1bn l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 260 0 0 {name=Mfxo1bn l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 230 0 1 {name=l511 lab=cfx_ob}
 C {lab_pin.sym} 9080 260 0 0 {name=l512 lab=c1b}
 C {lab_pin.sym} 9120 290 0 1 {name=l513 lab=OUTN}
 C {lab_pin.sym} 9120 260 0 1 {name=l514 lab=VSS}
 T {to OUTN exchanged} 9250 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9180 260 0 0 {name=Mfxo1bp l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9180 260 0 0 {name=Mfxo1bp l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9200 290 0 1 {name=l515 lab=OUTN}
 C {lab_pin.sym} 9160 260 0 0 {name=l516 lab=c1ib}
 C {lab_pin.sym} 9200 230 0 1 {name=l517 lab=cfx_ob}
 C {lab_pin.sym} 9200 260 0 1 {name=l518 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 390 0 0 {name=Mfxs1b l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 390 0 0 {name=Mfxs1b l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 360 0 1 {name=l519 lab=cfx_sb}
 C {lab_pin.sym} 9080 390 0 0 {name=l520 lab=c1b}
 C {lab_pin.sym} 9120 420 0 1 {name=l521 lab=SUMP}
 C {lab_pin.sym} 9120 390 0 1 {name=l522 lab=VSS}
 T {to SUMP exchanged} 9250 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 520 0 0 {name=Mfyo0bn l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 520 0 0 {name=Mfyo0bn l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 490 0 1 {name=l523 lab=cfy_ob}
 C {lab_pin.sym} 9080 520 0 0 {name=l524 lab=c0b}
 C {lab_pin.sym} 9120 550 0 1 {name=l525 lab=OUTN}
 C {lab_pin.sym} 9120 520 0 1 {name=l526 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9180 520 0 0 {name=Mfyo0bp l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9180 520 0 0 {name=Mfyo0bp l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9200 550 0 1 {name=l527 lab=OUTN}
 C {lab_pin.sym} 9160 520 0 0 {name=l528 lab=c0ib}
 C {lab_pin.sym} 9200 490 0 1 {name=l529 lab=cfy_ob}
 C {lab_pin.sym} 9200 520 0 1 {name=l530 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 650 0 0 {name=Mfys0b l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 650 0 0 {name=Mfys0b l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 620 0 1 {name=l531 lab=cfy_sb}
 C {lab_pin.sym} 9080 650 0 0 {name=l532 lab=c0b}
 C {lab_pin.sym} 9120 680 0 1 {name=l533 lab=SUMP}
 C {lab_pin.sym} 9120 650 0 1 {name=l534 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 780 0 0 {name=Mfyo1bn l=0.3u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 780 0 0 {name=Mfyo1bn l=0.3u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 750 0 1 {name=l535 lab=cfy_ob}
 C {lab_pin.sym} 9080 780 0 0 {name=l536 lab=c1b}
 C {lab_pin.sym} 9120 810 0 1 {name=l537 lab=OUTP}
 C {lab_pin.sym} 9120 780 0 1 {name=l538 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9180 780 0 0 {name=Mfyo1bp l=0.3u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9180 780 0 0 {name=Mfyo1bp l=0.3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9200 810 0 1 {name=l539 lab=OUTP}
 C {lab_pin.sym} 9160 780 0 0 {name=l540 lab=c1ib}
 C {lab_pin.sym} 9200 750 0 1 {name=l541 lab=cfy_ob}
 C {lab_pin.sym} 9200 780 0 1 {name=l542 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9100 910 0 0 {name=Mfys1b l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9100 910 0 0 {name=Mfys1b l=0.3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9120 880 0 1 {name=l543 lab=cfy_sb}
 C {lab_pin.sym} 9080 910 0 0 {name=l544 lab=c1b}
 C {lab_pin.sym} 9120 940 0 1 {name=l545 lab=SUMN}

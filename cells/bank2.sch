@@ -9,6 +9,7 @@ V {}
 S {}
 E {}
 T {Port order is the order of the pins below.} -600 -470 0 0 0.3 0.3 {}
+T {Fingers are 8 um wide at most, because the kit devices carry less current per micron in wider single fingers.} -600 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=INP}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=INN}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=SUMP}
@@ -164,7 +165,7 @@ C {lab_pin.sym} 2780 390 0 0 {name=l98 lab=ta}
 C {lab_pin.sym} 2820 420 0 1 {name=l99 lab=VCM}
 C {lab_pin.sym} 2820 390 0 1 {name=l100 lab=VSS}
 T {VCM in transfer, mid-rail so wide} 2950 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 390 0 0 {name=Mspbcap l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 390 0 0 {name=Mspbcap l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 420 0 1 {name=l101 lab=VCM}
 C {lab_pin.sym} 2860 390 0 0 {name=l102 lab=tia}
 C {lab_pin.sym} 2900 360 0 1 {name=l103 lab=csp_ba}
@@ -194,7 +195,7 @@ C {lab_pin.sym} 2820 880 0 1 {name=l121 lab=csn_ba}
 C {lab_pin.sym} 2780 910 0 0 {name=l122 lab=ta}
 C {lab_pin.sym} 2820 940 0 1 {name=l123 lab=VCM}
 C {lab_pin.sym} 2820 910 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 910 0 0 {name=Msnbcap l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 910 0 0 {name=Msnbcap l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 940 0 1 {name=l125 lab=VCM}
 C {lab_pin.sym} 2860 910 0 0 {name=l126 lab=tia}
 C {lab_pin.sym} 2900 880 0 1 {name=l127 lab=csn_ba}
@@ -452,7 +453,7 @@ C {lab_pin.sym} 6980 390 0 0 {name=l300 lab=tb}
 C {lab_pin.sym} 7020 420 0 1 {name=l301 lab=VCM}
 C {lab_pin.sym} 7020 390 0 1 {name=l302 lab=VSS}
 T {VCM in transfer, mid-rail so wide} 7150 370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7080 390 0 0 {name=Mspbcbp l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7080 390 0 0 {name=Mspbcbp l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7100 420 0 1 {name=l303 lab=VCM}
 C {lab_pin.sym} 7060 390 0 0 {name=l304 lab=tib}
 C {lab_pin.sym} 7100 360 0 1 {name=l305 lab=csp_bb}
@@ -482,7 +483,7 @@ C {lab_pin.sym} 7020 880 0 1 {name=l323 lab=csn_bb}
 C {lab_pin.sym} 6980 910 0 0 {name=l324 lab=tb}
 C {lab_pin.sym} 7020 940 0 1 {name=l325 lab=VCM}
 C {lab_pin.sym} 7020 910 0 1 {name=l326 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7080 910 0 0 {name=Msnbcbp l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7080 910 0 0 {name=Msnbcbp l=0.3u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7100 940 0 1 {name=l327 lab=VCM}
 C {lab_pin.sym} 7060 910 0 0 {name=l328 lab=tib}
 C {lab_pin.sym} 7100 880 0 1 {name=l329 lab=csn_bb}
