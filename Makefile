@@ -3,7 +3,7 @@
 # ============================================================================
 
 SHELL   := /bin/bash
-PDK     ?= ihp-sg13g2
+PDK     := ihp-sg13g2
 export PDK
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
