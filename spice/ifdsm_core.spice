@@ -20,10 +20,7 @@ xr1 VINP VINN y1p y1n VREFP VREFN VCM VCMI p1 p1e p2 p2e w1a w1b xa xb dp dn
 xr2 y1p y1n y2p y2n VREFP VREFN VCM VCMI p1 p1e p2 p2e w2a w2b xa xb dp dn
 + vbp vbpc vbnc vbn VDD VSS res2
 
-* quantiser
-xq y2p y2n lat dp dn q qb VDD VSS quant
-
-* output driver
-xout DOUT q VDD VSS sg13g2_buf_2
+* quantiser, whose latch drives the DOUT pin
+xq y2p y2n lat dp dn DOUT qb VDD VSS quant
 
 .ends ifdsm_core

@@ -9,7 +9,7 @@ feedback that serves two interleaved capacitor banks. A bank's two feedback
 capacitors exchange places each time it is used, which negates the stored
 output and gives the -y[n-2] term. The centre frequency is therefore set by
 the clock, not by a capacitor ratio. A test mode drives an fs/4 tone through
-a test capacitor and checks the bitstream in 192 clocks.
+a test capacitor and checks the bitstream in about 200 clocks.
 
 ## 1. Block diagram
 
