@@ -84,8 +84,9 @@ abridge_out [tone_d pass_d done_d]        [tone_drive pass done]             to_
 .csparam period = {period}
 
 * The clock generator's latches leave no DC solution, so the supply ramps
-* from zero under uic. The tolerances are those of the loop bench.
-.options reltol=1e-3 trtol=10 method=gear klu
+* from zero under uic. The tolerances are those of the loop bench; xtrtol
+* keeps ngspice from cutting trtol to 1 for the co-simulated logic.
+.options reltol=1e-3 trtol=10 xtrtol=10 method=gear klu
 
 .control
 save v(pass) v(test_en)
