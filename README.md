@@ -24,13 +24,17 @@ a test capacitor and checks the bitstream in about 200 clocks.
 
 The table below gives each row of the specification and of the project at
 its worst corner, from `signoff run signoff/ifdsm.toml` on a clean clone
-(RUN_NAME). Every figure comes from the schematics; nothing is drawn or
+(the run of 2026-12-20, 83 minutes on eight cores). Every figure comes from the schematics; nothing is drawn or
 extracted yet, and the real-number model is not built. Rows that are not
 met are listed in `signoff/pending` with their reason.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-LOOP_ROWS
+| function_typ | at most 1 dB | 0.095 dB | typ | met |
+| headroom_typ | at least 0.30 V | 0.382 V | typ | met |
+| function | at most 1 dB | 1.764 dB | slow_cold | not met |
+| headroom | at least 0.30 V | 0.333 V | slow_cold | met |
+| power | at most 6 mW | 4.10 mW | typ | met |
 | settling (R1, R2) | at most 0.1 % | 0.526 % (R1) | slow_hot | not met |
 | phase_margin (R1, R2) | at least 60 deg | 66.8 deg (R2) | slow_cold | met |
 | cm_phase_margin (R1, R2) | at least 45 deg | 96.6 deg (R2) | fast_hot | met |
@@ -45,13 +49,16 @@ TESTMODE_ROW
 | window_gap (project) | at least 0.15 ns | 0.244 ns | fast_hot | met |
 | phase_order (project) | 0 | 0 | all | met |
 | r2_ratio (project) | at most 2 % | 0.103 % | fast_hot | met |
-SUMCM_ROWS
+| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.253 to 0.271 V | all | met |
 
 The noise figure is an estimate from .noise of R1's OTA in its transfer
 configuration plus kT/C of Cs1, because ngspice has no periodic noise
-analysis. The settling row misses at three corners. R1's OTA would need
-about 1.8 times its transconductance, which the 6 mW power row leaves too
-little room for in this first cut.
+analysis. The loop at typ gives a tone of -6.116 dBFS
+for -6.021 dBFS applied, and -5.966, -7.785 and -7.710 dBFS at fast_hot,
+slow_cold and slow_hot. R1 settles to 0.122% at typ and to 0.235% and
+0.526% at the slow corners, and the slow corners' tone loss follows it.
+Closing that is the work of the corner step, with more OTA current in the
+room that the 6 mW power row leaves (4.10 mW now) or faster bank switches.
 
 ## 3. Set-up and use
 
@@ -96,4 +103,24 @@ banks' floating capacitors have no DC solution.
 
 ## 6. CPU time
 
-CPU_TABLE
+Each bench runs one ngspice thread. The times below are wall-clock seconds
+of one run at typical on a clean clone, with eight to ten runs sharing
+eight cores, so they stand slightly above the CPU time.
+
+| Bench | Form | Time at typ |
+|---|---|---|
+| loop | command, 320 clocks of the whole core | 4700 s |
+| testmode | deck, 260 clocks with tone_check in d_cosim | TESTMODE_TIME |
+| settle | deck | 102 s |
+| stability | deck | 35 s |
+| noise | deck | 6 s |
+| quant | deck | 20 s |
+| clkgen | deck | 220 s |
+| ratio | deck | 8 s |
+
+The plan gave 10 minutes to the loop bench and 7 to testmode. Both are over
+by a large factor, because ngspice evaluates every one of about 1,100 PSP
+devices at each Newton iteration, at 10 to 13 ms an iteration
+(see the design note on the loop's CPU time). A whole `signoff run` therefore takes about
+85 minutes on eight cores, set by the longest loop corner, and would
+not fit the two hours of CI on two cores.
