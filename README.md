@@ -24,7 +24,7 @@ a test capacitor and checks the bitstream in about 200 clocks.
 
 The table below gives each row of the specification and of the project at
 its worst corner, from `signoff run signoff/ifdsm.toml` on a clean clone
-(the run of 2026-12-20, 83 minutes on eight cores). Every figure comes from the schematics; nothing is drawn or
+(the run of 2026-12-20, 83 minutes on eight cores). The test_mode figures come from the same commit's testmode bench, run at each corner with `signoff sim`. Every figure comes from the schematics; nothing is drawn or
 extracted yet, and the real-number model is not built. Rows that are not
 met are listed in `signoff/pending` with their reason.
 
@@ -39,7 +39,7 @@ met are listed in `signoff/pending` with their reason.
 | phase_margin (R1, R2) | at least 60 deg | 66.8 deg (R2) | slow_cold | met |
 | cm_phase_margin (R1, R2) | at least 45 deg | 96.6 deg (R2) | fast_hot | met |
 | noise | at most 40 uVrms | 34.7 uVrms | fast_hot | met |
-TESTMODE_ROW
+| test_mode | at most 256 clocks | PASS never rises | typ, slow_hot | not met |
 | sndr, pole, image, agreement | model rows | not built | | open |
 | logic_bench, logic_reset, route, setup_slack, hold_slack | logic rows | not built | | open |
 | comparator_delay (project) | at most 0.7 ns | 0.584 ns | slow_hot | met |
@@ -110,7 +110,7 @@ eight cores, so they stand slightly above the CPU time.
 | Bench | Form | Time at typ |
 |---|---|---|
 | loop | command, 320 clocks of the whole core | 4700 s |
-| testmode | deck, 260 clocks with tone_check in d_cosim | TESTMODE_TIME |
+| testmode | deck, 260 clocks with tone_check in d_cosim | about 3,950 s |
 | settle | deck | 102 s |
 | stability | deck | 35 s |
 | noise | deck | 6 s |
