@@ -24,7 +24,7 @@ a test capacitor and checks the bitstream in about 200 clocks.
 
 The table below gives each row of the specification and of the project at
 its worst corner, from `signoff run signoff/ifdsm.toml` on a clean clone
-(the run of 2026-12-20, 83 minutes on eight cores). The test_mode figures come from the same commit's testmode bench, run at each corner with `signoff sim`. Every figure comes from the schematics; nothing is drawn or
+(the run of 2026-12-20, 83 minutes on eight cores). That run ended SIGNOFF FAIL, because the function row was not yet listed as open and its testmode runs were stopped to add xtrtol to the deck. The test_mode figures come from the deck as it now stands, run at each corner with `signoff sim`, where the slow_cold run had not finished when this table was written. A whole run has not been repeated since. Every figure comes from the schematics; nothing is drawn or
 extracted yet, and the real-number model is not built. Rows that are not
 met are listed in `signoff/pending` with their reason.
 
