@@ -2,18 +2,22 @@ clkgen: phase order, gaps and bank windows from reset
 * ============================================================================
 * clkgen.sp                    Clock generator phase order and gaps
 * ============================================================================
+* The clock generator drives the whole core, so that every line carries the
+* banks, OTAs and comparator that it drives in the modulator. The input sits
+* at mid-scale and the comparator decides from the loop's own state.
+
+.include spice/ifdsm_core.spice
 
 .param tper   = 12.5n
 .param tstart = 1n
 .param tfree  = {tstart + 1.3*tper}
 
 * ----------------------------------------------------------------------------
-* Supply, clock and reset
+* Supply, clock, reset and references
 * ----------------------------------------------------------------------------
-* The run starts from zero with the supply ramped, because the operating
-* point of the latches does not converge at slow_cold. RST_N rises 0.3
-* periods after the second clock edge, and the third edge starts period 0,
-* which is even.
+* The run starts from zero with the supply ramped, because the latches have
+* no operating point. RST_N rises 0.3 periods after the second clock edge,
+* which starts period 0, so period 0 uses bank A straight as set by reset.
 
 vsup vdd 0 pwl(0 0 0.5n {vdd})
 vclk clk_src 0 pulse(0 {vdd} {tstart} 50p 50p {tper/2-50p} {tper})
@@ -21,33 +25,22 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {tfree} 0 {tfree+50p} {vdd})
 rrst rst_src rst_n 50
 
-xdut clk rst_n p1 p1e p2 p2e w1a w1b w2a w2b xa xb lat vdd 0 clkgen
+vrp  rp_src  0 0.80
+vrn  rn_src  0 0.40
+vcm  cm_src  0 0.60
+vcmi cmi_src 0 0.25
+rrp  rp_src  refp 10
+rrn  rn_src  refn 10
+rcm  cm_src  cm   10
+rcmi cmi_src cmi  10
+vin  in_src  0 0.60
+rinp in_src  inp  100
+rinn in_src  inn  100
+ib   vdd     ibias 20u
 
-* ----------------------------------------------------------------------------
-* Loads
-* ----------------------------------------------------------------------------
-* Sixteen gate inputs on every phase line, as one inv_16 (the input of
-* sixteen inv_1). The wire load of each line is in the cell. LAT drives the
-* comparator.
+xdut inp inn refp refn cm cmi ibias clk rst_n 0 0 dout vdd 0 ifdsm_core
 
-xlp1  p1_load  p1  vdd 0 sg13g2_inv_16
-xlp1e p1e_load p1e vdd 0 sg13g2_inv_16
-xlp2  p2_load  p2  vdd 0 sg13g2_inv_16
-xlp2e p2e_load p2e vdd 0 sg13g2_inv_16
-xlw1a w1a_load w1a vdd 0 sg13g2_inv_16
-xlw1b w1b_load w1b vdd 0 sg13g2_inv_16
-xlw2a w2a_load w2a vdd 0 sg13g2_inv_16
-xlw2b w2b_load w2b vdd 0 sg13g2_inv_16
-xlxa  xa_load  xa  vdd 0 sg13g2_inv_16
-xlxb  xb_load  xb  vdd 0 sg13g2_inv_16
-
-vcm  cm      0 0.6
-vinp inp_src 0 0.61
-rinp inp_src inp 1k
-rinn cm      inn 1k
-cinp inp 0 0.4p
-cinn inn 0 0.4p
-xquant inp inn lat dp dn q qb vdd 0 quant
+.options reltol=1e-3
 
 .csparam half   = {vdd/2}
 .csparam tcycle = {tper}
@@ -56,123 +49,125 @@ xquant inp inn lat dp dn q qb vdd 0 quant
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
+* Every time is a VDD/2 crossing. For each period k (1 to 8, bank A when k
+* is even, window state k mod 4 in the order SA, SB, XA, XB) one error is
+* counted for each check that fails:
+*   order     the ending bank's P2 line falls after the clock edge, then the
+*             bank's P1 line rises and falls, then its P2 line rises, all
+*             before the next edge; the other bank's phase and DAC lines stay
+*             low over the period
+*   early     P1E and P2E fall before P1 and P2, and rise within 0.1 ns of them
+*   windows   the ending R1 window falls after P2 and the new one is up before
+*             P1 rises, the ending R2 window falls after P1 and the new one is
+*             up before P2 rises, and at mid P1 and mid P2 exactly the
+*             expected window of each resonator is high
+*   DAC       at mid P1 exactly one of the bank's DAC lines is high, and at
+*             mid P2 neither is
+*   latch     LAT rises between P2 falling and P1 rising, so the comparator
+*             decides on a held y2 before the DAC needs the bit, and falls
+*             after P1 has ended and before mid P2, so the DAC keeps its bit
+*             and the comparator has the rest of P2 to reset
 
 .control
 define lower(a, b) (a lt b) * a + (a ge b) * b
-save clk p1 p1e p2 p2e w1a w1b w2a w2b xa xb lat
-tran 20p 127n uic
-
-* Every time is a VDD/2 crossing, searched from the clock edge that starts
-* the period. Per period k (0 to 7, k even is an even period) one error is
-* counted for each check that fails:
-*   order     P2E and P2 of period k-1 fall, then P1 rises and falls, then P2
-*             rises, all before the next clock edge
-*   early     P1E and P2E fall before P1 and P2, and rise within 0.1 ns of them
-*   windows   the window of the ending bank falls after the phase that closes
-*             it, the new one is up when its first phase rises (W1 at P1,
-*             W2 at P2), and at mid P1 and mid P2 exactly the windows of the
-*             period's parity are high
-*   exchange  XA moves only in the mid gap of odd periods and XB only in the
-*             mid gap of even periods, after the window of its bank has fallen
-*   latch     LAT rises between P2 falling and P1 rising, and falls within
-*             0.1 ns of P2 rising
-* Before period 0 XA and XB must be low.
+save clk xdut.p1a xdut.p1b xdut.p2a xdut.p2b xdut.p1ea xdut.p1eb xdut.p2ea xdut.p2eb
++ xdut.dpa xdut.dna xdut.dpb xdut.dnb xdut.lat
++ xdut.w1sa xdut.w1sb xdut.w1xa xdut.w1xb xdut.w2sa xdut.w2sb xdut.w2xa xdut.w2xb
+tran 20p 127n 0 0.1n uic
 
 let errors = 0
 let gap = 1
 let early = 1
 let wgap = 1
-let even = 1
 
-let at = tfree - 0.5n
-meas tran xa0 find v(xa) at=$&at
-meas tran xb0 find v(xb) at=$&at
-let errors = errors + (xa0 gt half) + (xb0 gt half)
+* phase and window names by bank and state
+set bank = ( a b )
+set other = ( b a )
+set w1 = ( w1sa w1sb w1xa w1xb )
+set w2 = ( w2sa w2sb w2xa w2xb )
 
-let k = 0
-while k lt 8
-  let edge = 3 + k
+let k = 1
+while k le 8
+  let edge = 2 + k
   meas tran tk when v(clk)=$&half rise=$&edge
+  meas tran tm when v(clk)=$&half fall=$&edge
   let tn = tk + tcycle
+  let ib = 1 + (k % 2)
+  let ip = 1 + ((k + 1) % 2)
+  let is = 1 + (k % 4)
+  let ips = 1 + ((k + 3) % 4)
+  set x = $bank[$&ib]
+  set y = $other[$&ib]
+  set p = $bank[$&ip]
+  set sn = $w1[$&is]
+  set so = $w1[$&ips]
+  set rn = $w2[$&is]
+  set ro = $w2[$&ips]
 
 * phases
-  meas tran p2ef when v(p2e)=$&half fall=1 td=$&tk
-  meas tran p2f  when v(p2)=$&half  fall=1 td=$&tk
-  meas tran p1r  when v(p1)=$&half  rise=1 td=$&tk
-  meas tran p1er when v(p1e)=$&half rise=1 td=$&tk
-  meas tran p1ef when v(p1e)=$&half fall=1 td=$&tk
-  meas tran p1f  when v(p1)=$&half  fall=1 td=$&tk
-  meas tran p2r  when v(p2)=$&half  rise=1 td=$&tk
-  meas tran p2er when v(p2e)=$&half rise=1 td=$&tk
+  meas tran p2ef when v(xdut.p2e$p)=$&half fall=1 td=$&tk
+  meas tran p2f  when v(xdut.p2$p)=$&half  fall=1 td=$&tk
+  meas tran p1r  when v(xdut.p1$x)=$&half  rise=1 td=$&tk
+  meas tran p1er when v(xdut.p1e$x)=$&half rise=1 td=$&tk
+  meas tran p1ef when v(xdut.p1e$x)=$&half fall=1 td=$&tk
+  meas tran p1f  when v(xdut.p1$x)=$&half  fall=1 td=$&tk
+  meas tran p2r  when v(xdut.p2$x)=$&half  rise=1 td=$&tk
+  meas tran p2er when v(xdut.p2e$x)=$&half rise=1 td=$&tk
   let errors = errors + (p2f lt tk) + (p1r lt p2f) + (p1f lt p1r) + (p2r lt p1f) + (p2r gt tn)
   let errors = errors + (p2ef gt p2f) + (p1ef gt p1f) + (p1ef lt p1r)
   let errors = errors + (abs(p1er - p1r) gt 0.1n) + (abs(p2er - p2r) gt 0.1n)
   let gap = lower(gap, lower(p1r - p2f, p2r - p1f))
   let early = lower(early, lower(p1f - p1ef, p2f - p2ef))
 
+* the other bank stays quiet over the period
+  let from = tk + 0.1n
+  let to = tn - 0.1n
+  meas tran q1 max v(xdut.p1$y) from=$&from to=$&to
+  meas tran q2 max v(xdut.p1e$y) from=$&from to=$&to
+  meas tran q3 max v(xdut.dp$y) from=$&from to=$&to
+  meas tran q4 max v(xdut.dn$y) from=$&from to=$&to
+  let errors = errors + (q1 gt half) + (q2 gt half) + (q3 gt half) + (q4 gt half)
+  let from = p1f + 0.1n
+  meas tran q5 max v(xdut.p2$y) from=$&from to=$&to
+  meas tran q6 max v(xdut.p2e$y) from=$&from to=$&to
+  let errors = errors + (q5 gt half) + (q6 gt half)
+
 * windows
-  if even gt 0.5
-    meas tran w1down when v(w1b)=$&half fall=1 td=$&tk
-    meas tran w1up   when v(w1a)=$&half rise=1 td=$&tk
-    meas tran w2down when v(w2b)=$&half fall=1 td=$&tk
-    meas tran w2up   when v(w2a)=$&half rise=1 td=$&tk
-  else
-    meas tran w1down when v(w1a)=$&half fall=1 td=$&tk
-    meas tran w1up   when v(w1b)=$&half rise=1 td=$&tk
-    meas tran w2down when v(w2a)=$&half fall=1 td=$&tk
-    meas tran w2up   when v(w2b)=$&half rise=1 td=$&tk
-  end
+  meas tran w1down when v(xdut.$so)=$&half fall=1 td=$&tk
+  meas tran w1up   when v(xdut.$sn)=$&half rise=1 td=$&tk
+  meas tran w2down when v(xdut.$ro)=$&half fall=1 td=$&tm
+  meas tran w2up   when v(xdut.$rn)=$&half rise=1 td=$&tm
   let errors = errors + (w1down lt p2f) + (w1up gt p1r) + (w2down lt p1f) + (w2up gt p2r)
   let wgap = lower(wgap, lower(w1up - w1down, w2up - w2down))
-
   let mid1 = (p1r + p1f) / 2
   let mid2 = (p2r + tn) / 2
-  meas tran w1a1 find v(w1a) at=$&mid1
-  meas tran w1b1 find v(w1b) at=$&mid1
-  meas tran w2a1 find v(w2a) at=$&mid1
-  meas tran w2b1 find v(w2b) at=$&mid1
-  meas tran w1a2 find v(w1a) at=$&mid2
-  meas tran w1b2 find v(w1b) at=$&mid2
-  meas tran w2a2 find v(w2a) at=$&mid2
-  meas tran w2b2 find v(w2b) at=$&mid2
-  let errors = errors + ((w1a1 gt half) ne even) + ((w1b1 gt half) eq even)
-  let errors = errors + ((w1a2 gt half) ne even) + ((w1b2 gt half) eq even)
-  let errors = errors + ((w2a1 gt half) eq even) + ((w2b1 gt half) ne even)
-  let errors = errors + ((w2a2 gt half) ne even) + ((w2b2 gt half) eq even)
-
-* exchange
-  let late = tn - 0.2n
-  meas tran xa1 find v(xa) at=$&p1r
-  meas tran xa2 find v(xa) at=$&p1f
-  meas tran xa3 find v(xa) at=$&p2r
-  meas tran xa4 find v(xa) at=$&late
-  meas tran xb1 find v(xb) at=$&p1r
-  meas tran xb2 find v(xb) at=$&p1f
-  meas tran xb3 find v(xb) at=$&p2r
-  meas tran xb4 find v(xb) at=$&late
-  let errors = errors + ((xa1 gt half) ne (xa2 gt half)) + ((xa3 gt half) ne (xa4 gt half))
-  let errors = errors + ((xb1 gt half) ne (xb2 gt half)) + ((xb3 gt half) ne (xb4 gt half))
-  let errors = errors + (((xa2 gt half) ne (xa3 gt half)) eq even)
-  let errors = errors + (((xb2 gt half) ne (xb3 gt half)) ne even)
-  if even gt 0.5
-    if (xb2 gt half) ne (xb3 gt half)
-      meas tran xmove when v(xb)=$&half cross=1 td=$&p1f
-      let errors = errors + (xmove lt w2down)
-    end
-  else
-    if (xa2 gt half) ne (xa3 gt half)
-      meas tran xmove when v(xa)=$&half cross=1 td=$&p1f
-      let errors = errors + (xmove lt w2down)
-    end
+  let j = 1
+  while j le 4
+    set name1 = $w1[$&j]
+    set name2 = $w2[$&j]
+    meas tran a1 find v(xdut.$name1) at=$&mid1
+    meas tran a2 find v(xdut.$name1) at=$&mid2
+    meas tran b2 find v(xdut.$name2) at=$&mid2
+    let want1 = (j eq is)
+    let want2 = (j eq ips)
+    let errors = errors + ((a1 gt half) ne want1) + ((a2 gt half) ne want1) + ((b2 gt half) ne want1)
+    meas tran b1 find v(xdut.$name2) at=$&mid1
+    let errors = errors + ((b1 gt half) ne want2)
+    let j = j + 1
   end
 
-* comparator clock
-  meas tran latup   when v(lat)=$&half rise=1 td=$&tk
-  meas tran latdown when v(lat)=$&half fall=1 td=$&tk
-  let errors = errors + (latup lt p2f) + (latup gt p1r)
-  let errors = errors + (abs(latdown - p2r) gt 0.1n)
+* DAC lines
+  meas tran d1 find v(xdut.dp$x) at=$&mid1
+  meas tran d2 find v(xdut.dn$x) at=$&mid1
+  meas tran d3 find v(xdut.dp$x) at=$&mid2
+  meas tran d4 find v(xdut.dn$x) at=$&mid2
+  let errors = errors + (((d1 gt half) + (d2 gt half)) ne 1) + (d3 gt half) + (d4 gt half)
 
-  let even = 1 - even
+* comparator clock
+  meas tran latup   when v(xdut.lat)=$&half rise=1 td=$&tk
+  meas tran latdown when v(xdut.lat)=$&half fall=1 td=$&tk
+  let errors = errors + (latup lt p2f) + (latup gt p1r) + (latdown lt p1f) + (latdown gt mid2)
+
   let k = k + 1
 end
 

@@ -51,15 +51,18 @@ puts $init "setcs sourcepath = ( \$sourcepath $root )"
 close $init
 
 # The banks' floating capacitors and the clock generator's latches leave no DC
-# solution, so the supply ramps from zero under uic and RST_N clears every
-# divider. The tolerances are those of a tone
-# measured to 0.1 dB, because PSP evaluation of every device sets the CPU time.
+# solution, so the supply ramps from zero under uic and RST_N clears the
+# window ring. The tolerances are those of a tone measured to 0.1 dB,
+# because PSP evaluation of every device sets the CPU time. The trapezoidal
+# rule, damped by xmu, takes about a quarter fewer iterations than gear at
+# the same tolerances and gives the same tone (see the design note on the
+# loop's CPU time).
 set deck [open [file join $dir loop.sp] w]
 puts $deck "* IFDSM loop bench, fs/4 tone at -6 dBFS
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 .include [file join $root spice ifdsm_core.spice]
-.options reltol=1e-3 trtol=10 method=gear klu
+.options reltol=1e-3 trtol=10 method=trap xmu=0.4 klu
 
 * supply, bias and references
 vdd  vdd 0 pwl(0 0 0.5n {vdd})
@@ -96,7 +99,8 @@ cdout dout 0 10f
 .tran 0.5n $stop 0 0.5n uic
 
 .control
-run"
+run
+rusage all"
 foreach node $outputs {
     set name [string map {. _} $node]
     puts $deck "meas tran ${name}_min min v($node) from=$start to=$stop"
@@ -178,3 +182,19 @@ puts "power_mw = [format %.3f [expr {-1e3 * $vdd * [dict get $measured idd]}]]"
 puts "sum_cm_v = [format %.4f [dict get $measured xr1_cm_avg]]"
 puts "sum_cm_v = [format %.4f [dict get $measured xr2_cm_avg]]"
 puts "cpu_s = [format %.0f $seconds]"
+
+# Cost: PSP devices of the core times transient iterations, per simulated clock
+set netlists [list $::env(SIGNOFF_NETLIST)]
+foreach level {ifdsm_core res1 res2} {
+    lappend netlists [file join $root spice $level.spice]
+}
+if {[catch {measure::psp_devices $netlists ifdsm_core} devices]} {
+    fail $devices
+}
+if {[catch {measure::transient_iterations $log} iterations]} {
+    fail $iterations
+}
+set clocks [expr {$stop / $period}]
+puts "psp_devices = $devices"
+puts "iterations_per_clock = [format %.1f [expr {$iterations / $clocks}]]"
+puts "psp_evals_per_clock = [format %.0f [expr {$devices * $iterations / $clocks}]]"

@@ -17,6 +17,7 @@ noise: in-band input-referred noise of the first resonator (estimate)
 
 .include spice/res1.spice
 .include spice/res2.spice
+.include benches/lines.spice
 
 .param vrefp_v = 0.80
 .param vrefn_v = 0.40
@@ -50,24 +51,28 @@ xbias ibias vbp vbpc vbnc vbn vdd 0 bias
 
 vhi   hi    0 {vdd}
 rp1   hi    p1 50
-rp1e  hi    p1e 50
-rw1a  hi    w1a 50
-rw2b  hi    w2b 50
-rd    hi    d 50
 rp2   0     p2 50
-rp2e  0     p2e 50
-rw1b  0     w1b 50
-rw2a  0     w2a 50
-rxa   0     xa 50
-rxb   0     xb 50
-rdb   0     db_ 50
 rten  0     ten 50
 rton  0     tone 50
 rlat  0     lat 50
+xl1 hi hi 0 0 hi 0 0 0 hi 0
++ p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
++ dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
++ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1 lines1
+xl2 hi hi 0 0 0 hi 0 0 hi 0
++ p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
++ dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
++ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2 lines2
 
-xr1 vinp vinn y1p y1n vrefp vrefn vcm vcmi p1 p1e p2 p2e w1a w1b xa xb d db_
+xr1 vinp vinn y1p y1n vrefp vrefn vcm vcmi p1 p2
++ p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
++ dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
++ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
 + ten tone vbp vbpc vbnc vbn vdd 0 res1
-xr2 y1p y1n y2p y2n vrefp vrefn vcm vcmi p1 p1e p2 p2e w2a w2b xa xb d db_
+xr2 y1p y1n y2p y2n vrefp vrefn vcm vcmi p1 p2
++ p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
++ dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
++ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
 + vbp vbpc vbnc vbn vdd 0 res2
 xq  y2p y2n lat dp dn q qb vdd 0 quant
 

@@ -12,6 +12,7 @@ settle: resonator OTA settling after the largest step
 
 .include spice/res1.spice
 .include spice/res2.spice
+.include benches/lines.spice
 
 .param vrefp_v = 0.80
 .param vrefn_v = 0.40
@@ -90,25 +91,30 @@ vda   sda   0 pwl(0 0
 vdba  sdba  0 pwl(0 0
 + {ta+tp+0.2n+tbit} 0 {ta+tp+0.2n+tbit+te} {vdd} {ta+tp+6.3n} {vdd} {ta+tp+6.3n+te} 0)
 rp1a  sp1a  p1a 50
-rp1ea sp1ea p1ea 50
 rp2a  sp2a  p2a 50
-rp2ea sp2ea p2ea 50
 rlata slata lata 50
-rw1aa sw1aa w1aa 50
-rw1ba sw1ba w1ba 50
-rw2aa sw2aa w2aa 50
-rw2ba sw2ba w2ba 50
-rxaa  sxaa  xaa 50
-rxba  sxba  xba 50
-rda   sda   da 50
-rdba  sdba  dba 50
 rtena 0     tena 50
 rtona 0     tonea 50
 
-xr1a vinpa vinna y1pa y1na vrefpa vrefna vcma vcmia p1a p1ea p2a p2ea w1aa w1ba
-+ xaa xba da dba tena tonea vbpa vbpca vbnca vbna vdd 0 res1
-xr2a y1pa y1na y2pa y2na vrefpa vrefna vcma vcmia p1a p1ea p2a p2ea w2aa w2ba
-+ xaa xba da dba vbpa vbpca vbnca vbna vdd 0 res2
+xl1a sp1a sp1ea sp2a sp2ea sw1aa sw1ba sxaa sxba sda sdba
++ p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
++ dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
++ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a lines1
+xl2a sp1a sp1ea sp2a sp2ea sw2aa sw2ba sxaa sxba sda sdba
++ p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
++ dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
++ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a lines2
+
+xr1a vinpa vinna y1pa y1na vrefpa vrefna vcma vcmia p1a p2a
++ p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
++ dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
++ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a
++ tena tonea vbpa vbpca vbnca vbna vdd 0 res1
+xr2a y1pa y1na y2pa y2na vrefpa vrefna vcma vcmia p1a p2a
++ p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
++ dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
++ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a
++ vbpa vbpca vbnca vbna vdd 0 res2
 xqa  y2pa y2na lata dpa dna qa qba vdd 0 quant
 
 * ----------------------------------------------------------------------------
@@ -165,19 +171,19 @@ vdb   sdb   0 pwl(0 {vdd} 6.3n {vdd} {6.3n+te} 0)
 vdbb  sdbb  0 pwl(0 0
 + {tp+0.2n+tbit} 0 {tp+0.2n+tbit+te} {vdd} {tp+6.3n} {vdd} {tp+6.3n+te} 0)
 rp1b  sp1b  p1b 50
-rp1eb sp1eb p1eb 50
 rp2b  sp2b  p2b 50
-rp2eb sp2eb p2eb 50
 rlatb slatb latb 50
-rw2ab sw2ab w2ab 50
-rw2bb sw2bb w2bb 50
-rxab  sxab  xab 50
-rxbb  sxbb  xbb 50
-rdb   sdb   db_ 50
-rdbb  sdbb  dbb 50
 
-xr2b vinpb vinnb y2pb y2nb vrefpb vrefnb vcmb vcmib p1b p1eb p2b p2eb w2ab w2bb
-+ xab xbb db_ dbb vbpb vbpcb vbncb vbnb vdd 0 res2
+xl2b sp1b sp1eb sp2b sp2eb sw2ab sw2bb sxab sxbb sdb sdbb
++ p1a_2b p1a_b_2b p1b_2b p1b_b_2b p2a_2b p2a_b_2b p2b_2b p2b_b_2b p1ea_2b p1eb_2b p2ea_2b p2eb_2b
++ dpa_2b dpa_b_2b dna_2b dna_b_2b dpb_2b dpb_b_2b dnb_2b dnb_b_2b
++ wsa_2b wsa_b_2b wsb_2b wsb_b_2b wxa_2b wxa_b_2b wxb_2b wxb_b_2b lines2
+
+xr2b vinpb vinnb y2pb y2nb vrefpb vrefnb vcmb vcmib p1b p2b
++ p1a_2b p1a_b_2b p1b_2b p1b_b_2b p2a_2b p2a_b_2b p2b_2b p2b_b_2b p1ea_2b p1eb_2b p2ea_2b p2eb_2b
++ dpa_2b dpa_b_2b dna_2b dna_b_2b dpb_2b dpb_b_2b dnb_2b dnb_b_2b
++ wsa_2b wsa_b_2b wsb_2b wsb_b_2b wxa_2b wxa_b_2b wxb_2b wxb_b_2b
++ vbpb vbpcb vbncb vbnb vdd 0 res2
 xqb  y2pb y2nb latb dpb dnb qb qbb vdd 0 quant
 
 * ----------------------------------------------------------------------------

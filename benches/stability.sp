@@ -12,6 +12,7 @@ stability: loop phase margins of the resonator OTAs
 * circuit.
 
 .include spice/res2.spice
+.include benches/lines.spice
 
 .param vrefp_v = 0.80
 .param vrefn_v = 0.40
@@ -51,24 +52,25 @@ xbiasa ibiasa vbpa vbpca vbnca vbna vdd 0 bias
 * phases held at their transfer-phase levels
 vhia  hia   0 {vdd}
 rp1a  hia   p1a 50
-rp1ea hia   p1ea 50
-rw1aa hia   w1aa 50
-rw2ba hia   w2ba 50
-rda   hia   da 50
 rp2a  0     p2a 50
-rp2ea 0     p2ea 50
-rw1ba 0     w1ba 50
-rw2aa 0     w2aa 50
-rxaa  0     xaa 50
-rxba  0     xba 50
-rdba  0     dba 50
 rtena 0     tena 50
 rtona 0     tonea 50
 rlata 0     lata 50
+xl1a hia hia 0 0 hia 0 0 0 hia 0
++ p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
++ dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
++ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a lines1
+xl2a hia hia 0 0 0 hia 0 0 hia 0
++ p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
++ dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
++ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a lines2
 
 * resonator, OTA input probes
-xbanka vinpa vinna sap san y1p y1n vrefpa vrefna vcma vcmia p1a p1ea p2a p2ea
-+ w1aa w1ba xaa xba da dba tena tonea vdd 0 bank1
+xbanka vinpa vinna sap san y1p y1n vrefpa vrefna vcma vcmia
++ p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
++ dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
++ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a
++ tena tonea vdd 0 bank1
 vtpa  oap   sap dc 0 ac 0
 vtna  oan   san dc 0 ac 0
 itpa  0     oap dc 0 ac 0
@@ -76,8 +78,11 @@ itna  0     oan dc 0 ac 0
 xotaa oap oan y1p y1n vcma p1a p2a vbpa vbpca vbnca vbna vdd 0 ota
 
 * next stages
-xr2a y1p y1n y2pa y2na vrefpa vrefna vcma vcmia p1a p1ea p2a p2ea w2aa w2ba
-+ xaa xba da dba vbpa vbpca vbnca vbna vdd 0 res2
+xr2a y1p y1n y2pa y2na vrefpa vrefna vcma vcmia p1a p2a
++ p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
++ dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
++ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a
++ vbpa vbpca vbnca vbna vdd 0 res2
 xqa  y2pa y2na lata dpa dna qa qba vdd 0 quant
 
 * ----------------------------------------------------------------------------
@@ -101,19 +106,18 @@ xbiasb ibiasb vbpb vbpcb vbncb vbnb vdd 0 bias
 
 vhib  hib   0 {vdd}
 rp2b  hib   p2b 50
-rp2eb hib   p2eb 50
-rw2ab hib   w2ab 50
 rp1b  0     p1b 50
-rp1eb 0     p1eb 50
-rw2bb 0     w2bb 50
-rxab  0     xab 50
-rxbb  0     xbb 50
-rdb   0     db_ 50
-rdbb  0     dbb 50
 rlatb 0     latb 50
+xl2b 0 0 hib hib hib 0 0 0 0 0
++ p1a_2b p1a_b_2b p1b_2b p1b_b_2b p2a_2b p2a_b_2b p2b_2b p2b_b_2b p1ea_2b p1eb_2b p2ea_2b p2eb_2b
++ dpa_2b dpa_b_2b dna_2b dna_b_2b dpb_2b dpb_b_2b dnb_2b dnb_b_2b
++ wsa_2b wsa_b_2b wsb_2b wsb_b_2b wxa_2b wxa_b_2b wxb_2b wxb_b_2b lines2
 
-xbankb inpb innb sbp sbn y2pb y2nb vrefpb vrefnb vcmb vcmib p1b p1eb p2b p2eb
-+ w2ab w2bb xab xbb db_ dbb vdd 0 bank2
+xbankb inpb innb sbp sbn y2pb y2nb vrefpb vrefnb vcmb vcmib
++ p1a_2b p1a_b_2b p1b_2b p1b_b_2b p2a_2b p2a_b_2b p2b_2b p2b_b_2b p1ea_2b p1eb_2b p2ea_2b p2eb_2b
++ dpa_2b dpa_b_2b dna_2b dna_b_2b dpb_2b dpb_b_2b dnb_2b dnb_b_2b
++ wsa_2b wsa_b_2b wsb_2b wsb_b_2b wxa_2b wxa_b_2b wxb_2b wxb_b_2b
++ vdd 0 bank2
 vtpb  obp   sbp dc 0 ac 0
 vtnb  obn   sbn dc 0 ac 0
 itpb  0     obp dc 0 ac 0

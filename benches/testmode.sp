@@ -77,23 +77,31 @@ abridge_out [tone_d pass_d done_d]        [tone_drive pass done]             to_
 +                                 sim_args=["$ROOT/build/rtl/tone_check.vvp"]
 
 * ----------------------------------------------------------------------------
-* Run, 260 clocks
+* Run, until DONE rises
 * ----------------------------------------------------------------------------
 
 .csparam half   = {vdd / 2}
 .csparam period = {period}
+.csparam done   = {0.9 * vdd}
 
 * The clock generator's latches leave no DC solution, so the supply ramps
-* from zero under uic. The tolerances are those of the loop bench; xtrtol
-* keeps ngspice from cutting trtol to 1 for the co-simulated logic.
-.options reltol=1e-3 trtol=10 xtrtol=10 method=gear klu
+* from zero under uic. The tolerances and integration rule are those of the
+* loop bench; xtrtol keeps ngspice from cutting trtol to 1 for the
+* co-simulated logic.
+.options reltol=1e-3 trtol=10 xtrtol=10 method=trap xmu=0.4 klu
 
 .control
-save v(pass) v(test_en)
+save v(pass) v(test_en) v(done) v(dout) v(clk)
+* The run ends once DONE rises, which the logic raises in any case. PASS
+* rises through the same bridge at the same edge, so the stop waits until
+* DONE is near the rail, where PASS has also crossed its measure level.
+stop when v(done) > $&done
 tran 0.5n 3.25u 0 0.5n uic
 
 * Clocks counted as rising edges between test start and the pass flag
 meas tran t_start when v(test_en) = $&half rise = 1
+echo "test_start_s = $&t_start"
+wrdata testmode_dout.txt v(dout) v(clk)
 let t_pass = 0
 meas tran t_pass when v(pass) = $&half rise = 1
 if t_pass > t_start

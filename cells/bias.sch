@@ -104,3 +104,8 @@ C {sg13g2_pr/cap_cpara.sym} 2100 1170 0 0 {name=CW4 model=cparasitic C=50f spice
 C {lab_pin.sym} 2100 1140 0 1 {name=l55 lab=VBN}
 C {lab_pin.sym} 2100 1200 0 1 {name=l56 lab=VSS}
 T {estimate, line to both OTAs} 2170 1160 0 0 0.2 0.2 {}
+T {decoupling} 640 700 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 700 810 0 0 {name=CIB model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 780 0 0 {name=l57 lab=IBIAS}
+C {lab_pin.sym} 700 840 0 0 {name=l58 lab=VSS}
+T {2 pF holds the bias input against coupling from the clock lines, and keeps the trapezoidal rule from ringing on it} 770 800 0 0 0.2 0.2 {}

@@ -8,16 +8,26 @@
 .subckt ifdsm_core VINP VINN VREFP VREFN VCM VCMI IBIAS CLK RST_N TEST_EN TONE
 + DOUT VDD VSS
 
-* phases
-xclk CLK RST_N p1 p1e p2 p2e w1a w1b w2a w2b xa xb lat VDD VSS clkgen
+* phases and bank lines
+xclk CLK RST_N dp dn p1 p2 lat
++ p1a p1a_b p1b p1b_b p2a p2a_b p2b p2b_b p1ea p1eb p2ea p2eb
++ dpa dpa_b dna dna_b dpb dpb_b dnb dnb_b
++ w1sa w1sa_b w1sb w1sb_b w1xa w1xa_b w1xb w1xb_b
++ w2sa w2sa_b w2sb w2sb_b w2xa w2xa_b w2xb w2xb_b VDD VSS clkgen
 
 * bias
 xbias IBIAS vbp vbpc vbnc vbn VDD VSS bias
 
 * resonators
-xr1 VINP VINN y1p y1n VREFP VREFN VCM VCMI p1 p1e p2 p2e w1a w1b xa xb dp dn
+xr1 VINP VINN y1p y1n VREFP VREFN VCM VCMI p1 p2
++ p1a p1a_b p1b p1b_b p2a p2a_b p2b p2b_b p1ea p1eb p2ea p2eb
++ dpa dpa_b dna dna_b dpb dpb_b dnb dnb_b
++ w1sa w1sa_b w1sb w1sb_b w1xa w1xa_b w1xb w1xb_b
 + TEST_EN TONE vbp vbpc vbnc vbn VDD VSS res1
-xr2 y1p y1n y2p y2n VREFP VREFN VCM VCMI p1 p1e p2 p2e w2a w2b xa xb dp dn
+xr2 y1p y1n y2p y2n VREFP VREFN VCM VCMI p1 p2
++ p1a p1a_b p1b p1b_b p2a p2a_b p2b p2b_b p1ea p1eb p2ea p2eb
++ dpa dpa_b dna dna_b dpb dpb_b dnb dnb_b
++ w2sa w2sa_b w2sb w2sb_b w2xa w2xa_b w2xb w2xb_b
 + vbp vbpc vbnc vbn VDD VSS res2
 
 * quantiser, whose latch drives the DOUT pin

@@ -5,13 +5,56 @@
 CPU time of the transistor loop
 ===============================
 
-The first runs of the whole loop took about 25 minutes of CPU for each
-microsecond, against a plan of 10 minutes for the 4 us record. Two causes
-were found. ngspice limits the largest step to the printing step when no
-maximum is given, so a 20 ps step forced more than 600 points a clock
-period. The loop bench now prints at 0.5 ns and sets the same maximum step,
-which halved the points. The rest is the evaluation of about 1,100 PSP
-devices, 10 to 13 ms for each Newton iteration at four iterations a point,
-which no tolerance setting changed much. KLU took a quarter off, and a
-reltol of 1e-3 with trtol 10 a little more. What is left is recorded in the
-README as each bench's CPU time.
+1. Failure
+==========
+
+The first transistor loop cost about 1.2 million PSP evaluations a clock:
+1,117 devices and about 1,100 Newton iterations a clock. One corner took 78
+CPU-minutes, and a sign-off run could not finish within two hours on two
+cores. Printing at 0.5 ns with the same maximum step, KLU, reltol 1e-3 and
+trtol 10 had already been taken.
+
+2. Cause
+========
+
+ngspice evaluates every PSP device at every iteration, and 74% of the
+devices were logic: the clock generator (452) and the gating of each bank
+(356), which formed the same lines twice. Accepted points gathered in the
+two nanoseconds after each clock edge, where the edges of about forty gate
+stages followed one another, at about 85 points a half period.
+
+3. Fix
+======
+
+The clock generator was rebuilt to form each bank line once for both
+resonators (design note on the latch ring), with no gating left in the
+banks: 671 devices. That alone gave 744 iterations a clock, 498,000
+evaluations. The loop and test-mode benches then moved from gear to the
+trapezoidal rule, damped with xmu = 0.4, at the same tolerances. The
+trapezoidal rule has the smaller error constant, so it takes longer steps
+for the same truncation error: 536 iterations a clock, about 360,000
+evaluations.
+
+At typ the two methods give tones of -5.965 and -5.960 dBFS (loop bench,
+schematic). Two other changes were tried and rejected. Raising chgtol to
+1e-13 halved the iterations but stopped a slow_hot run with "timestep too
+small", and a smooth clock source without breakpoints stopped the same way;
+both failed at the bias input, which now has its own decoupling (design
+note on the bias input).
+
+4. Cost
+=======
+
+The table below gives the loop bench's own figures at each corner, from
+``signoff run signoff/ifdsm.toml`` with ota and bank1 extracted and their
+fingers merged. The CPU column is wall-clock time with 8 to 12 runs
+sharing eight cores.
+
+=========  ===========  ====================  =====================  =========
+Corner     PSP devices  Iterations a clock    Evaluations a clock    CPU (s)
+=========  ===========  ====================  =====================  =========
+typ        669          549.5                 367,582                1,755
+slow_cold  669          577.2                 386,129                1,921
+slow_hot   669          544.4                 364,177                1,758
+fast_hot   669          520.9                 348,503                1,644
+=========  ===========  ====================  =====================  =========

@@ -1,0 +1,48 @@
+.. ===========================================================================
+.. sampling_paths.rst          Sampling paths sized at a mid-rail input
+.. ===========================================================================
+
+==================================
+Sampling Paths at a Mid-Rail Input
+==================================
+
+1. Failure
+==========
+
+At the slow corners the tone came out 1.7 to 1.8 dB low, and in test mode
+PASS never rose at typ. The settle bench had driven the input at 0.4 and
+0.8 V, where one device of each transmission gate is strong, so the weak
+mid-rail case was never simulated.
+
+2. Cause
+========
+
+bank1's input gates (6 and 12 um) and VCM gates (2 and 4 um) left 10 to 12%
+of the previous DAC level on Cs1 at a mid-rail input, which raises the DAC
+gain at fs/4. Ct's gates (1 to 4 um) and bank2's y1 gates (3 and 6 um, with
+a 1 um top-plate switch) were slower still.
+
+3. Fix
+======
+
+Every sampling path was sized from the device sweep for a time constant of
+at most 0.6 ns at 0.6 V, counting the source, the gates and the top-plate
+switch. The sampling bench drives each path at mid-rail from the opposite
+level and holds the residue and time constant to rows of their own. Its
+first run still showed Ct's tone gates at 0.92 ns (two 16 um PMOS gates in
+series at 0.8 V), so those became 32 um.
+
+======================  ============================  ===================
+Path                    Gates                         Time constant
+======================  ============================  ===================
+input to Cs1            40 um NMOS, 80 um PMOS        0.47 ns at slow_hot
+VCM to Cs1 (test)       as the input                  0.30 ns at slow_hot
+VREFP to Ct (test)      two 32 um PMOS in series      0.53 ns at slow_hot
+y1 to Cs2               12 um NMOS, 24 um PMOS        0.35 ns at slow_hot
+top plates to VCMI      24 um (Cs1), 12 um (Ct),      included above
+                        8 um (Cs2)
+======================  ============================  ===================
+
+The figures are from the sampling bench on the schematics (``signoff sim
+signoff/ifdsm.toml sampling --corner slow_hot`` with bank1 on its
+schematic).
