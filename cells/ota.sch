@@ -27,68 +27,68 @@ sit across outputs and control node, during REFRESH they charge between VCM and 
 T {The control node holds charge only, so a bench must give it an initial level.
 PMOS fingers stay at 10 um or less: the kit model loses current in wider PMOS fingers.} -400 -390 0 0 0.25 0.25 {}
 T {input pair and tail} 640 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M0 l=0.5u w=520u ng=104 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M0 l=0.5u w=480u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 30 0 1 {name=l1 lab=cs}
 C {lab_pin.sym} 720 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 720 0 0 1 {name=l4 lab=VDD}
-T {tail, 104 fingers of the VBP unit (10 uA each), about 1.2 mA for the largest step} 770 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 130 0 0 {name=M1 l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 96 fingers of the VBP unit (10 uA each): slews the largest step of Cs1 and Cd1 with 1 ns left to settle} 770 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 130 0 0 {name=M1 l=0.2u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 160 0 1 {name=l5 lab=fn}
 C {lab_pin.sym} 720 100 0 1 {name=l6 lab=cs}
 C {lab_pin.sym} 680 130 0 0 {name=l7 lab=INP}
 C {lab_pin.sym} 720 130 0 1 {name=l8 lab=cs}
-T {input pair at 0.25 V common mode, L 0.2 keeps its capacitance off the feedback factor} 770 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 260 0 0 {name=M2 l=0.2u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair at 0.25 V common mode, 10 um fingers: gm for about 300 MHz crossover at slow_hot} 770 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 260 0 0 {name=M2 l=0.2u w=250u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 1 {name=l9 lab=fp}
 C {lab_pin.sym} 720 230 0 1 {name=l10 lab=cs}
 C {lab_pin.sym} 680 260 0 0 {name=l11 lab=INN}
 C {lab_pin.sym} 720 260 0 1 {name=l12 lab=cs}
 T {matched to M1} 770 250 0 0 0.2 0.2 {}
 T {folded cascode} 1340 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M3 l=0.5u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M3 l=0.5u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l13 lab=tp}
 C {lab_pin.sym} 1420 -30 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 1380 0 0 0 {name=l15 lab=VBP}
 C {lab_pin.sym} 1420 0 0 1 {name=l16 lab=VDD}
-T {top source, 5 um fingers as the VBP unit, 0.2 V across it} 1470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 130 0 0 {name=M4 l=0.5u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top source, 60 VBP units: 600 uA so the folded branch never starves while the pair slews} 1470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 130 0 0 {name=M4 l=0.5u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 160 0 1 {name=l17 lab=tn}
 C {lab_pin.sym} 1420 100 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 1380 130 0 0 {name=l19 lab=VBP}
 C {lab_pin.sym} 1420 130 0 1 {name=l20 lab=VDD}
 T {matched to M3} 1470 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=M5 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 260 0 0 {name=M5 l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1420 230 0 1 {name=l22 lab=tp}
 C {lab_pin.sym} 1380 260 0 0 {name=l23 lab=VBPC}
 C {lab_pin.sym} 1420 260 0 1 {name=l24 lab=VDD}
-T {wide for a low saturation voltage at 0.83 V out} 1470 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 390 0 0 {name=M6 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for a low saturation voltage at 0.83 V out, 10 um fingers} 1470 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 390 0 0 {name=M6 l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 420 0 1 {name=l25 lab=OUTN}
 C {lab_pin.sym} 1420 360 0 1 {name=l26 lab=tn}
 C {lab_pin.sym} 1380 390 0 0 {name=l27 lab=VBPC}
 C {lab_pin.sym} 1420 390 0 1 {name=l28 lab=VDD}
 T {matched to M5} 1470 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=M7 l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=M7 l=0.3u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 490 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 1420 550 0 1 {name=l30 lab=fp}
 C {lab_pin.sym} 1380 520 0 0 {name=l31 lab=gp}
 C {lab_pin.sym} 1420 520 0 1 {name=l32 lab=VSS}
 T {boosted cascode, L 0.3 keeps the booster load small} 1470 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 650 0 0 {name=M8 l=0.3u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 650 0 0 {name=M8 l=0.3u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 620 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 1420 680 0 1 {name=l34 lab=fn}
 C {lab_pin.sym} 1380 650 0 0 {name=l35 lab=gn}
 C {lab_pin.sym} 1420 650 0 1 {name=l36 lab=VSS}
 T {matched to M7} 1470 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=M9 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=M9 l=1u w=168u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 750 0 1 {name=l37 lab=fp}
 C {lab_pin.sym} 1420 810 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1380 780 0 0 {name=l39 lab=VBN}
 C {lab_pin.sym} 1420 780 0 1 {name=l40 lab=VSS}
-T {fixed sink, 32 fingers of the VBN unit (20 uA each)} 1470 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 910 0 0 {name=M10 l=1u w=128u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed sink, 42 VBN units (20 uA each): the top current plus half the tail, less the controlled sink} 1470 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 910 0 0 {name=M10 l=1u w=168u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 880 0 1 {name=l41 lab=fn}
 C {lab_pin.sym} 1420 940 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 1380 910 0 0 {name=l43 lab=VBN}
@@ -120,102 +120,102 @@ C {lab_pin.sym} 2080 130 0 0 {name=l59 lab=VBN}
 C {lab_pin.sym} 2120 130 0 1 {name=l60 lab=VSS}
 T {one VBN unit} 2170 120 0 0 0.2 0.2 {}
 T {booster of M7} 2740 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MBP1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MBP1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l61 lab=btp}
 C {lab_pin.sym} 2820 -30 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 2780 0 0 0 {name=l63 lab=VBP}
 C {lab_pin.sym} 2820 0 0 1 {name=l64 lab=VDD}
-T {booster tail 10 uA: loop crossover near 350 MHz keeps the main margin} 2870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 130 0 0 {name=MBP2 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {booster tail 60 uA: recovers from slewing well inside the 1 ns left after it} 2870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 130 0 0 {name=MBP2 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 160 0 1 {name=l65 lab=bap}
 C {lab_pin.sym} 2820 100 0 1 {name=l66 lab=btp}
 C {lab_pin.sym} 2780 130 0 0 {name=l67 lab=fp}
 C {lab_pin.sym} 2820 130 0 1 {name=l68 lab=btp}
 T {PMOS input at the 0.2 V folding node} 2870 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 260 0 0 {name=MBP3 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 260 0 0 {name=MBP3 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 290 0 1 {name=l69 lab=bbp}
 C {lab_pin.sym} 2820 230 0 1 {name=l70 lab=btp}
 C {lab_pin.sym} 2780 260 0 0 {name=l71 lab=ref}
 C {lab_pin.sym} 2820 260 0 1 {name=l72 lab=btp}
 T {reference input, matched to MBP2} 2870 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 390 0 0 {name=MBP4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 390 0 0 {name=MBP4 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 360 0 1 {name=l73 lab=bap}
 C {lab_pin.sym} 2820 420 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 2780 390 0 0 {name=l75 lab=VBN}
 C {lab_pin.sym} 2820 390 0 1 {name=l76 lab=VSS}
-T {VBN unit, 20 uA: 15 uA left for the folded branch} 2870 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 520 0 0 {name=MBP5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 VBN units, 80 uA: 50 uA left for the folded branch} 2870 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 520 0 0 {name=MBP5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 490 0 1 {name=l77 lab=bbp}
 C {lab_pin.sym} 2820 550 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 2780 520 0 0 {name=l79 lab=VBN}
 C {lab_pin.sym} 2820 520 0 1 {name=l80 lab=VSS}
 T {matched to MBP4} 2870 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 650 0 0 {name=MBP6 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 650 0 0 {name=MBP6 l=0.3u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 620 0 1 {name=l81 lab=gp}
 C {lab_pin.sym} 2820 680 0 1 {name=l82 lab=bap}
 C {lab_pin.sym} 2780 650 0 0 {name=l83 lab=VBNC}
 C {lab_pin.sym} 2820 650 0 1 {name=l84 lab=VSS}
 T {folded so the output reaches the cascode gate near 0.65 V} 2870 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 780 0 0 {name=MBP7 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 780 0 0 {name=MBP7 l=0.3u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 750 0 1 {name=l85 lab=bmp}
 C {lab_pin.sym} 2820 810 0 1 {name=l86 lab=bbp}
 C {lab_pin.sym} 2780 780 0 0 {name=l87 lab=VBNC}
 C {lab_pin.sym} 2820 780 0 1 {name=l88 lab=VSS}
 T {matched to MBP6} 2870 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 910 0 0 {name=MBP8 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 910 0 0 {name=MBP8 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 940 0 1 {name=l89 lab=bmp}
 C {lab_pin.sym} 2820 880 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 2780 910 0 0 {name=l91 lab=bmp}
 C {lab_pin.sym} 2820 910 0 1 {name=l92 lab=VDD}
 T {short mirror keeps its pole above 1 GHz} 2870 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1040 0 0 {name=MBP9 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1040 0 0 {name=MBP9 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1070 0 1 {name=l93 lab=gp}
 C {lab_pin.sym} 2820 1010 0 1 {name=l94 lab=VDD}
 C {lab_pin.sym} 2780 1040 0 0 {name=l95 lab=bmp}
 C {lab_pin.sym} 2820 1040 0 1 {name=l96 lab=VDD}
 T {mirror output drives the cascode gate} 2870 1030 0 0 0.2 0.2 {}
 T {booster of M8, sized as that of M7} 3440 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MBN1 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MBN1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 1 {name=l97 lab=btn}
 C {lab_pin.sym} 3520 -30 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} 3480 0 0 0 {name=l99 lab=VBP}
 C {lab_pin.sym} 3520 0 0 1 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 130 0 0 {name=MBN2 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 130 0 0 {name=MBN2 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 160 0 1 {name=l101 lab=ban}
 C {lab_pin.sym} 3520 100 0 1 {name=l102 lab=btn}
 C {lab_pin.sym} 3480 130 0 0 {name=l103 lab=fn}
 C {lab_pin.sym} 3520 130 0 1 {name=l104 lab=btn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 260 0 0 {name=MBN3 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 260 0 0 {name=MBN3 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 290 0 1 {name=l105 lab=bbn}
 C {lab_pin.sym} 3520 230 0 1 {name=l106 lab=btn}
 C {lab_pin.sym} 3480 260 0 0 {name=l107 lab=ref}
 C {lab_pin.sym} 3520 260 0 1 {name=l108 lab=btn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 390 0 0 {name=MBN4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 390 0 0 {name=MBN4 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 360 0 1 {name=l109 lab=ban}
 C {lab_pin.sym} 3520 420 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 3480 390 0 0 {name=l111 lab=VBN}
 C {lab_pin.sym} 3520 390 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 520 0 0 {name=MBN5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 520 0 0 {name=MBN5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 490 0 1 {name=l113 lab=bbn}
 C {lab_pin.sym} 3520 550 0 1 {name=l114 lab=VSS}
 C {lab_pin.sym} 3480 520 0 0 {name=l115 lab=VBN}
 C {lab_pin.sym} 3520 520 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 650 0 0 {name=MBN6 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 650 0 0 {name=MBN6 l=0.3u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 620 0 1 {name=l117 lab=gn}
 C {lab_pin.sym} 3520 680 0 1 {name=l118 lab=ban}
 C {lab_pin.sym} 3480 650 0 0 {name=l119 lab=VBNC}
 C {lab_pin.sym} 3520 650 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 780 0 0 {name=MBN7 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 780 0 0 {name=MBN7 l=0.3u w=9u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 750 0 1 {name=l121 lab=bmn}
 C {lab_pin.sym} 3520 810 0 1 {name=l122 lab=bbn}
 C {lab_pin.sym} 3480 780 0 0 {name=l123 lab=VBNC}
 C {lab_pin.sym} 3520 780 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 910 0 0 {name=MBN8 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 910 0 0 {name=MBN8 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 940 0 1 {name=l125 lab=bmn}
 C {lab_pin.sym} 3520 880 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 3480 910 0 0 {name=l127 lab=bmn}
 C {lab_pin.sym} 3520 910 0 1 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1040 0 0 {name=MBN9 l=0.2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1040 0 0 {name=MBN9 l=0.2u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 1070 0 1 {name=l129 lab=gn}
 C {lab_pin.sym} 3520 1010 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 3480 1040 0 0 {name=l131 lab=bmn}
@@ -330,11 +330,11 @@ C {lab_pin.sym} 4220 2700 0 1 {name=l205 lab=bn}
 C {lab_pin.sym} 4220 2760 0 1 {name=l206 lab=cmref}
 C {lab_pin.sym} 4180 2730 0 0 {name=l207 lab=REFRESH}
 C {lab_pin.sym} 4220 2730 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4200 2860 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 4200 2830 0 1 {name=l209 lab=OUTP}
-C {lab_pin.sym} 4200 2890 0 1 {name=l210 lab=VSS}
-T {estimate, output routing inside the cell} 4270 2850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 2990 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 4200 2960 0 1 {name=l211 lab=OUTN}
-C {lab_pin.sym} 4200 3020 0 1 {name=l212 lab=VSS}
-T {estimate} 4270 2980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 3120 0 0 {name=CGP model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 3090 0 1 {name=l213 lab=gp}
+C {lab_pin.sym} 4200 3150 0 1 {name=l214 lab=VSS}
+T {50 fF on the booster output: damps its loop after the booster comes out of slewing} 4270 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 3250 0 0 {name=CGN model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 3220 0 1 {name=l215 lab=gn}
+C {lab_pin.sym} 4200 3280 0 1 {name=l216 lab=VSS}
+T {matched to CGP} 4270 3240 0 0 0.2 0.2 {}
