@@ -255,4 +255,108 @@ test average-2.2 {window past the record} -body {
     measure::average $ramp_times $rising 1e-9 3e-9
 } -returnCodes error -match glob -result {*outside the record*}
 
+# ----------------------------------------------------------------------------
+# psp_devices
+# ----------------------------------------------------------------------------
+
+test psp_devices-1.1 {devices counted through two levels, m and ng do not multiply} -body {
+    measure::psp_devices [list [file join $cases netlist_hierarchy.spice]] top
+} -result 9
+
+test psp_devices-1.2 {a lower level alone} -body {
+    measure::psp_devices [list [file join $cases netlist_hierarchy.spice]] pair
+} -result 4
+
+test psp_devices-1.3 {a kit device used directly} -body {
+    measure::psp_devices [list [file join $cases netlist_hierarchy.spice]] inv
+} -result 2
+
+test psp_devices-2.1 {an undefined top fails} -body {
+    measure::psp_devices [list [file join $cases netlist_hierarchy.spice]] nokit_top
+} -returnCodes error -match glob -result {*not defined*}
+
+test psp_devices-2.2 {a missing file fails} -body {
+    measure::psp_devices [list [file join $cases no_such_netlist.spice]] top
+} -returnCodes error -match glob -result {*does not exist*}
+
+test psp_devices-2.3 {a subcircuit without .ends fails} -body {
+    measure::psp_devices [list [file join $cases netlist_unterminated.spice]] inv
+} -returnCodes error -match glob -result {*no .ends*}
+
+test psp_devices-2.4 {a subcircuit that instantiates itself fails} -body {
+    measure::psp_devices [list [file join $cases netlist_recursive.spice]] loop
+} -returnCodes error -match glob -result {*instantiates itself*}
+
+# ----------------------------------------------------------------------------
+# transient_iterations
+# ----------------------------------------------------------------------------
+
+test transient_iterations-1.1 {the transient count, not the total} -body {
+    measure::transient_iterations "Total iterations = 20461\nTransient iterations = 20442\nTransient timepoints = 4100\n"
+} -result 20442
+
+test transient_iterations-2.1 {a log without the line fails} -body {
+    measure::transient_iterations "Total iterations = 20461\n"
+} -returnCodes error -match glob -result {*found 0*}
+
+test transient_iterations-2.2 {two runs in one log fail} -body {
+    measure::transient_iterations "Transient iterations = 10\nTransient iterations = 12\n"
+} -returnCodes error -match glob -result {*found 2*}
+
+test transient_iterations-2.3 {a zero count fails} -body {
+    measure::transient_iterations "Transient iterations = 0\n"
+} -returnCodes error -match glob -result {*0 transient*}
+
+# ----------------------------------------------------------------------------
+# triangle_power
+# ----------------------------------------------------------------------------
+
+proc square_fs4 {shift} {
+    set bits {}
+    for {set k 0} {$k < 128} {incr k} {
+        lappend bits [expr {(($k + $shift) % 4) < 2 ? 1 : -1}]
+    }
+    return $bits
+}
+
+test triangle_power-1.1 {the +,+,-,- pattern gives 2 x 2080^2 at any start} -body {
+    list [measure::triangle_power [square_fs4 0]] [measure::triangle_power [square_fs4 1]] \
+        [measure::triangle_power [square_fs4 3]]
+} -result {8652800 8652800 8652800}
+
+test triangle_power-1.2 {a constant input is rejected completely} -body {
+    measure::triangle_power [lrepeat 128 1]
+} -result 0
+
+test triangle_power-1.3 {the ideal loop at -6.1 dBFS lies within 0.2 dB of (2080 x 0.495)^2} -body {
+    set power [measure::triangle_power [lrange [ideal_bits 0.495 0.4 300] 100 227]]
+    expr {abs(10.0 * log10($power / pow(2080 * 0.495, 2))) < 0.2}
+} -result 1
+
+test triangle_power-2.1 {127 bits fail} -body {
+    measure::triangle_power [lrepeat 127 1]
+} -returnCodes error -match glob -result {*needs 128 bits*}
+
+test triangle_power-2.2 {a bit that is not +1 or -1 fails} -body {
+    measure::triangle_power [lreplace [lrepeat 128 1] 5 5 0]
+} -returnCodes error -match glob -result {*bit 5 is 0*}
+
+# ----------------------------------------------------------------------------
+# falling_edges
+# ----------------------------------------------------------------------------
+
+test falling_edges-1.1 {falling crossings only, interpolated, after the start} -body {
+    set times  {0 1 2 3 4 5 6 7 8}
+    set values {0 1 1 0 0 1 1 0.5 0}
+    lmap time [measure::falling_edges $times $values 0.25 0.5] {format %.2f $time}
+} -result {2.75 7.50}
+
+test falling_edges-1.2 {the start time drops earlier edges} -body {
+    measure::falling_edges {0 1 2 3 4 5 6 7 8} {0 1 1 0 0 1 1 0.5 0} 0.25 3.0
+} -result 7.5
+
+test falling_edges-2.1 {unequal lists fail} -body {
+    measure::falling_edges {0 1 2} {0 1} 0.5 0
+} -returnCodes error -match glob -result {*equal time and value lists*}
+
 cleanupTests
