@@ -8,7 +8,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who read
 only the specification, the plan and the locked limits. Each finding below
 was shown with a worked case. A second reading of the plan added two cases
-(R1 and R2 in the table). The table gives the failing case, its severity,
+(R1 and R2 in the table), and a review of the first transistor-level core
+added findings 13 to 18. The table gives the failing case, its severity,
 the fix that the design now carries, and the test or run that covers it.
 Where that test needs the real-number model or a drawn cell, which are not
 built yet, the entry says so and the item stands in ``signoff/pending``.
@@ -113,6 +114,62 @@ built yet, the entry says so and the item stands in ``signoff/pending``.
      - Agreement from the loop bench's own run, 260-clock testmode, short
        fault benches.
      - CI run time, recorded in the README.
+   * - 13
+     - bank1's input and VCM gates left 10 to 12% of the previous DAC level
+       on Cs1 at a mid-rail input at the slow corners (time constant about
+       2.2 ns), which raised the DAC gain at fs/4 and cost the tone 1.7 to
+       1.8 dB.
+     - high
+     - Input and VCM gates of 40 um NMOS and 80 um PMOS, top-plate switch
+       to VCMI of 24 um, so the path settles with a time constant of about
+       0.45 ns at slow_hot.
+     - sampling bench, rows ``sampling_tau`` (at most 0.6 ns) and
+       ``sampling_residue`` (at most 0.1 %), and the function row.
+   * - 14
+     - In test mode Cs1 returned to VCM through 2 and 4 um gates and Ct
+       moved through 1 to 4 um switches, so the test tone lost about
+       1.2 dB at typ and PASS never rose.
+     - high
+     - The VCM gates match the input gates, and Ct's tone gates are 32 um
+       PMOS pairs in series with a 12 um top-plate switch (time constant
+       0.5 ns at slow_hot).
+     - sampling bench (circuit b), the test_mode row, and the testmode
+       bench's printed correlation error (``testmode.correlation_db``).
+   * - 15
+     - bank2's 1 um top-plate switch and 3 and 6 um input gates put about
+       1 ns on R1's output, which stretched R1's settling and cut R2's y1
+       coefficient by 5 to 10%.
+     - medium
+     - Input gates of 12 and 24 um and top-plate switches of 8 um, so the
+       y1 path settles with a time constant of about 0.35 ns.
+     - sampling bench (circuit c), the settling row, and the resonator
+       bench's y1 coefficient against its DAC coefficient in operation
+       (``resonator.r2_ratio_error_pct``, printed, with no row of its own).
+   * - 16
+     - The loop cost about 1.2 million PSP evaluations a clock (1,117
+       devices, about 1,100 Newton iterations a clock), so one sign-off run
+       could not finish in two hours on two cores.
+     - high
+     - The clock generator forms every bank line once for both resonators
+       from a ring of eight latches (290 devices in all, with no bank
+       gating left in the banks), and the loop uses the trapezoidal rule:
+       671 devices and about 540 iterations a clock.
+     - row ``loop_cost`` (``loop.psp_evals_per_clock``, at most 400,000)
+       and the README's CPU table.
+   * - 17
+     - No bench sampled at mid-rail, so the worst case of finding 13 was
+       never simulated.
+     - medium
+     - The sampling bench drives every path at mid-rail from the opposite
+       level.
+     - rows ``sampling_tau`` and ``sampling_residue``.
+   * - 18
+     - The common-mode control node holds charge only, and its start-up was
+       shown only by the long benches.
+     - low
+     - A start-up bench releases each control node from 0 V and from VDD.
+     - row ``startup_cm`` (common mode within 5 mV of its settled level
+       after 24 periods, at every corner).
    * - R1
      - Each bank's exchange state repeats every four clocks, so an injection
        difference between its two feedback capacitors is an fs/4 input at

@@ -23,56 +23,93 @@ a test capacitor and checks the bitstream in about 200 clocks.
 ## 2. Results
 
 The table below gives each row of the specification and of the project at
-its worst corner, from `signoff run signoff/ifdsm.toml` on a clean clone
-(the run of 2026-12-20, 83 minutes on eight cores). That run ended SIGNOFF FAIL, because the function row was not yet listed as open and its testmode runs were stopped to add xtrtol to the deck. The test_mode figures come from the deck as it now stands, run at each corner with `signoff sim`, where the slow_cold run had not finished when this table was written. A whole run has not been repeated since. Every figure comes from the schematics; nothing is drawn or
-extracted yet, and the real-number model is not built. Rows that are not
-met are listed in `signoff/pending` with their reason.
+its worst corner, from `signoff run signoff/ifdsm.toml` in the work tree of
+this revision (the run of 2026-12-20, 38 minutes on eight cores shared with
+the crossed-corner runs), with the first resonator's OTA (ota) and banks
+(bank1) drawn and extracted, and every other block on its schematic. The
+run ended SIGNOFF FAIL only because the headroom rows, which an earlier
+run had missed, were still listed as open; every other failure is listed
+in `signoff/pending`. The real-number model is not built.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| function_typ | at most 1 dB | 0.095 dB | typ | met |
-| headroom_typ | at least 0.30 V | 0.382 V | typ | met |
-| function | at most 1 dB | 1.764 dB | slow_cold | not met |
-| headroom | at least 0.30 V | 0.333 V | slow_cold | met |
-| power | at most 6 mW | 4.10 mW | typ | met |
-| settling (R1, R2) | at most 0.1 % | 0.526 % (R1) | slow_hot | not met |
-| phase_margin (R1, R2) | at least 60 deg | 66.8 deg (R2) | slow_cold | met |
-| cm_phase_margin (R1, R2) | at least 45 deg | 96.6 deg (R2) | fast_hot | met |
-| noise | at most 40 uVrms | 34.7 uVrms | fast_hot | met |
-| test_mode | at most 256 clocks | PASS never rises | typ, slow_hot | not met |
-| sndr, pole, image, agreement | model rows | not built | | open |
-| logic_bench, logic_reset, route, setup_slack, hold_slack | logic rows | not built | | open |
-| comparator_delay (project) | at most 0.7 ns | 0.584 ns | slow_hot | met |
-| comparator_sign (project) | 0 | 0 | all | met |
-| phase_gap (project) | at least 0.25 ns | 0.444 ns | fast_hot | met |
-| early_lead (project) | at least 0.15 ns | 0.200 ns | fast_hot | met |
-| window_gap (project) | at least 0.15 ns | 0.244 ns | fast_hot | met |
-| phase_order (project) | 0 | 0 | all | met |
-| r2_ratio (project) | at most 2 % | 0.103 % | fast_hot | met |
-| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.253 to 0.271 V | all | met |
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| function_typ | at most 1 dB | 0.020 dB | typ | R1 extracted | met |
+| function | at most 1 dB | 0.037 dB | fast_hot | R1 extracted | met |
+| headroom_typ | at least 0.30 V | 0.355 V | typ | R1 extracted | met |
+| headroom | at least 0.30 V | 0.314 V | slow_hot | R1 extracted | met |
+| power | at most 6 mW | 5.48 mW | typ | R1 extracted | met |
+| settling (R1, R2) | at most 0.1 % | 0.240 % (R1) | slow_hot | R1 extracted | not met |
+| phase_margin (R1, R2) | at least 60 deg | 59.1 deg (R1) | slow_cold | R1 extracted | not met |
+| cm_phase_margin (R1, R2) | at least 45 deg | 98.2 deg | fast_hot | R1 extracted | met |
+| noise | at most 40 uVrms | 31.2 uVrms | fast_hot | R1 extracted | met |
+| test_mode | at most 256 clocks | 207 clocks | all | R1 extracted | met |
+| sndr, pole, image, agreement | model rows | not built | | | open |
+| logic_bench, logic_reset, route, setup_slack, hold_slack | logic rows | not built | | | open |
+| comparator_delay (project) | at most 0.7 ns | 0.584 ns | slow_hot | schematic | met |
+| comparator_sign (project) | 0 | 0 | all | schematic | met |
+| phase_gap (project) | at least 0.25 ns | 0.446 ns | fast_hot | R1 extracted | met |
+| early_lead (project) | at least 0.15 ns | 0.214 ns | fast_hot | R1 extracted | met |
+| window_gap (project) | at least 0.15 ns | 0.214 ns | fast_hot | R1 extracted | met |
+| phase_order (project) | 0 | 1 | slow_cold | R1 extracted | not met |
+| r2_ratio (project) | at most 2 % | 1.96 % | fast_hot | bank1 extracted | met |
+| sampling_residue (project) | at most 0.1 % | 0.031 % | slow_cold | bank1 extracted | met |
+| sampling_tau (project) | at most 0.6 ns | 0.599 ns | slow_cold | bank1 extracted | met |
+| startup_cm (project) | at most 5 mV | 4.59 mV | fast_hot | R1 extracted | met |
+| loop_cost (project) | at most 400,000 | 386,129 | slow_cold | R1 extracted | met |
+| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.233 to 0.265 V | fast_hot | R1 extracted | met |
+| resonator_pole (project, 8 samples) | at most 0.5 % | 1.39 % | slow_cold | R1 extracted | not met |
+| resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 1.27 % | typ | R1 extracted | not met |
+| resonator_image (project, 8 samples) | at most -60 dBc | -38.9 dBc | slow_cold | R1 extracted | not met |
+
+The one phase-order error is a comparator that had not decided by the
+middle of P1 in one period at slow_cold, where its input lay within its
+metastable window, so neither DAC line rose; the clock generator's own
+edges were in order.
+
+The drawn cells have configurations of their own, each with one row on that
+cell alone (`signoff run signoff/bank1.toml` and `signoff/ota.toml`, both
+ending SIGNOFF PASS in the same session): zero DRC errors in the kit's
+deck, an LVS match, capacitance-only extraction, bank1's A/B ratio
+difference under a 1 % capacitance gradient at 138 ppm against 200 ppm, and
+ota's phase margin as R1's integrator at 77.1 deg at worst (both extracted
+layout). The planted broken common-centroid order in bank1 is caught by its
+row. The planted bias slip in ota cannot be shown on the settling row while
+that row fails without it, and stands in `signoff/pending`.
 
 The noise figure is an estimate from .noise of R1's OTA in its transfer
 configuration plus kT/C of Cs1, because ngspice has no periodic noise
-analysis. The loop at typ gives a tone of -6.116 dBFS
-for -6.021 dBFS applied, and -5.966, -7.785 and -7.710 dBFS at fast_hot,
-slow_cold and slow_hot. R1 settles to 0.122% at typ and to 0.235% and
-0.526% at the slow corners, and the slow corners' tone loss follows it.
-Closing that is the work of the corner step, with more OTA current in the
-room that the 6 mW power row leaves (4.10 mW now) or faster bank switches.
+analysis. On the schematics the resized OTA met every row at the four
+corners (settle, stability and noise benches). With the cells drawn, R1
+overshoots by about 8 % and rings after its largest step, which the
+design notes on settling of the drawn first resonator and on pole and
+image of the resonators describe.
+
+The crossed corners of the specification's ranges are run outside CI by
+`make crossed` and recorded in doc/crossed_corners.rst.
 
 ## 3. Set-up and use
 
-Two commands do all the set-up on a fresh machine of the chip kind (EDA
-tools and the IHP kit under PDK_ROOT, as CI has them):
+Two commands do all the set-up on a fresh machine that has the tools and
+kit listed below:
 
-    make loop     # builds the cells and runs the modulator at typical, printing its figures
+    make loop     # builds the cells and layouts and runs the modulator at typical, printing its figures
     make check    # builds everything, runs signoff on each configuration, prints signoff/pending, runs the tests
 
-`.ci/run` installs the Debian packages that are missing and calls `make
-check`. The project needs the sign-off command `signoff`, which is installed
-on the machine and is not part of this repository. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-every failure is listed in `signoff/pending`, which `make check` prints.
+The project needs ngspice 45 with the kit's OSDI models, xschem, Magic,
+netgen, KLayout, Icarus Verilog, Tcl with tcltest, and the IHP SG13G2 kit
+under PDK_ROOT. It also needs the sign-off command `signoff`, which is
+installed on the machine and is not part of this repository. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
+means that every failure is listed in `signoff/pending`, which `make check`
+prints. `.ci/run` installs the Debian packages that are missing, stops if
+a tool is still missing, and calls `make check`.
+
+Other targets: `make layout` draws bank1 and ota with the scripts in
+layout/, extracts them with `signoff extract` and merges their parallel
+fingers into build/pex (scripts/merge_fingers.tcl), `make crossed` runs
+every block bench at the crossed corners and rewrites
+doc/crossed_corners.rst, and `make plots` writes the layout plots in doc/
+from the GDS of a sign-off run of each drawn cell.
 
 ## 4. Simulation conditions
 
@@ -83,10 +120,19 @@ slow_cold (ss, 1.14 V, -20 C), slow_hot (ss, 1.14 V, 85 C) and fast_hot (ff,
 VCM 0.60 V and VCMI 0.25 V through 10 ohm. IBIAS is 20 uA. The kit's
 sg13_lv_nmos and sg13_lv_pmos subcircuits compute each device's junction
 areas and perimeters from its width and finger count when they are left at
-zero, as the schematics leave them. Long nets carry the kit's wire load
-(cparasitic) as an estimate. Benches that contain the clock generator ramp
-the supply from zero and start under uic, because its latches and the
-banks' floating capacitors have no DC solution.
+zero, as the schematics leave them. Long nets of the blocks that are not
+drawn carry the kit's wire load (cparasitic) as an estimate. Benches that
+contain the clock generator ramp the supply from zero and start under uic,
+because its latches and the banks' floating capacitors have no DC
+solution.
+
+The drawn cells are simulated from Magic's capacitance-only extraction
+with their parallel fingers merged into one device each (m = fingers). The
+kit scales mismatch by m times w times l, so a merged device draws as the
+whole, and the stability bench gives the same crossover and phase margin
+(222.2 and 222.4 MHz, 63.88 and 63.89 deg at slow_hot) from the merged and
+the unmerged netlists. Unmerged, the two cells would bring about 750 more
+PSP devices into every whole-circuit bench.
 
 ## 5. Repository
 
@@ -94,33 +140,34 @@ banks' floating capacitors have no DC solution.
 |---|---|
 | cells/ | leaf cells as xschem schematics, netlisted into build/cells/ |
 | spice/ | hand-written levels: res1, res2, ifdsm_core |
+| layout/ | Magic Tcl scripts that draw bank1 and ota |
 | rtl/ | tone_check, the test-mode sequencer and correlator |
-| benches/ | ngspice decks and the loop bench script |
-| scripts/ | measurement library and the device sweep |
-| signoff/ | configuration, locked limits and the pending list |
-| tests/ | tcltest tests of the measurement scripts |
-| doc/ | design review table, device facts and design notes |
+| benches/ | ngspice decks, the loop and resonator bench scripts, the crossed corners |
+| scripts/ | measurement library, centroid figure, finger merge, crossed-corner runner, device sweep, layout plot |
+| signoff/ | configurations, locked limits and the pending list |
+| tests/ | tcltest tests of the scripts, their cases, and the planted faults |
+| doc/ | design review table, device facts, crossed corners, layout plots and design notes |
 
 ## 6. CPU time
 
-Each bench runs one ngspice thread. The times below are wall-clock seconds
-of one run at typical on a clean clone, with eight to ten runs sharing
-eight cores, so they stand slightly above the CPU time.
+Each bench runs one ngspice thread. The table gives the wall-clock time of
+each bench in the run of section 2, with 8 to 12 runs sharing eight cores,
+so the CPU time is somewhat lower. The loop bench prints its own cost.
 
-| Bench | Form | Time at typ |
-|---|---|---|
-| loop | command, 320 clocks of the whole core | 4700 s |
-| testmode | deck, 260 clocks with tone_check in d_cosim | about 3,950 s |
-| settle | deck | 102 s |
-| stability | deck | 35 s |
-| noise | deck | 6 s |
-| quant | deck | 20 s |
-| clkgen | deck | 220 s |
-| ratio | deck | 8 s |
+| Bench | Form | Runs | Seconds a run | PSP evaluations a clock |
+|---|---|---|---|---|
+| loop | command, 320 clocks of the whole core | 4 | 1,644 to 1,921 | 348,503 to 386,129 |
+| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | 1,205 to 1,301 | |
+| startup | deck | 4 | 399 to 497 | |
+| resonator | command, 18 periods of R1 and R2 | 32 | 42 to 59 | about 3 million a run |
+| clkgen | deck | 4 | about 125 | |
+| settle | deck | 4 | 87 to 102 | |
+| sampling | deck | 4 | 40 to 94 | |
+| stability | deck | 4 | 26 to 90 | |
+| quant, ratio, noise | decks | 12 | 3 to 30 | |
 
-The plan gave 10 minutes to the loop bench and 7 to testmode. Both are over
-by a large factor, because ngspice evaluates every one of about 1,100 PSP
-devices at each Newton iteration, at 10 to 13 ms an iteration
-(see the design note on the loop's CPU time). A whole `signoff run` therefore takes about
-85 minutes on eight cores, set by the longest loop corner, and would
-not fit the two hours of CI on two cores.
+The whole `signoff run signoff/ifdsm.toml` took 213 CPU-minutes, and the
+two drawn cells' configurations with bank1's planted fault add about 10.
+A two-core machine therefore needs close to two hours for `make check`,
+at the edge of CI's 120 minutes; the loop and testmode benches are four
+fifths of it.
