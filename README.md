@@ -85,7 +85,11 @@ design notes on settling of the drawn first resonator and on pole and
 image of the resonators describe.
 
 The crossed corners of the specification's ranges are run outside CI by
-`make crossed` and recorded in doc/crossed_corners.rst.
+`make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-20,
+R1 extracted). R1's settling misses at the three hot corners at 1.14 V,
+one phase-order error appears at ss_high_cold, and the stability bench
+found no common-mode crossover at fs_high_cold; every other block row is
+met there.
 
 ## 3. Set-up and use
 
@@ -166,8 +170,8 @@ so the CPU time is somewhat lower. The loop bench prints its own cost.
 | stability | deck | 4 | 26 to 90 | |
 | quant, ratio, noise | decks | 12 | 3 to 30 | |
 
-The whole `signoff run signoff/ifdsm.toml` took 213 CPU-minutes, and the
-two drawn cells' configurations with bank1's planted fault add about 10.
-A two-core machine therefore needs close to two hours for `make check`,
-at the edge of CI's 120 minutes; the loop and testmode benches are four
-fifths of it.
+`.ci/run` on a clean clone of this revision took 29 minutes on eight cores
+and 215 CPU-minutes in all (the three configurations, the layouts, the
+planted faults and the tests). A two-core machine therefore needs close
+to two hours, at the edge of CI's 120 minutes; the loop and testmode
+benches are four fifths of it.
