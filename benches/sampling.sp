@@ -11,7 +11,8 @@ sampling: residue of every sampling path at a mid-rail input
 * step. The time constant is fitted to the error 0.5 and 1 ns into the phase.
 * A path that has settled to its residue by 0.5 ns leaves no decay to fit
 * (the error may change sign), so its time constant is then taken from the
-* step and the error at 0.5 ns, which bounds it from above.
+* step and the error at 0.5 ns, which bounds it from above. An error at
+* 0.5 ns as large as the step gives no bound and prints 1000 ns.
 *   a  input to Cs1, previous levels VREFP (P side) and VREFN (N side)
 *   b  test mode: VCM to Cs1 from the same levels, and Ct from VCM to
 *      VREFP and VREFN by TONE
@@ -177,7 +178,10 @@ while k le 10
   let residue = 100 * abs(e0 - want) / abs(step[j])
   let d1 = e1 - want
   let d2 = e2 - want
-  let tau = 1e9 * (t1 - t2r) / ln(abs(step[j]) / abs(d1))
+  let tau = 1e3
+  if abs(d1) < abs(step[j])
+    let tau = 1e9 * (t1 - t2r) / ln(abs(step[j]) / abs(d1))
+  end
   if d1 * d2 > 0
     if abs(d1) > abs(d2)
       let tau = 1e9 * (t2 - t1) / ln(abs(d1) / abs(d2))
