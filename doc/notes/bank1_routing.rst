@@ -168,3 +168,7 @@ Settling and the sampling time constant still miss their limits. The Cf1
 nets and the Cs1 bottom plates remain above the 100 fF and 150 fF aimed at.
 A large part of what is left is the MIM units' own fringe and the switch
 fingers named in section 2, which no routing change removes.
+
+The sampling time constant was closed afterwards by wider switches rather
+than routing (design note on the sampling paths). Settling is taken up in
+the design note on settling of the drawn first resonator.

@@ -29,8 +29,8 @@ tail seen at the booster outputs (gp, gn) set the final figure.
 ===========
 
 Each attempt was run with the settle bench at slow_cold and slow_hot
-(schematic), and the chosen one at all four corners with the settle,
-stability and noise benches. The table gives the range of settling errors
+(schematic), and the chosen one at all four corners with the settle and
+stability benches and at slow_cold with the noise bench. The table gives the range of settling errors
 over the variants of each kind. Booster sizes are multiples of the old
 booster (5 um inputs, 10 uA tail).
 

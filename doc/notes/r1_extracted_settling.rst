@@ -38,8 +38,11 @@ more from REFRESH. Each phase edge kicked cmref, the refresh sampled the
 kick, and the outputs settled 250 mV below VCM at fast_hot (start-up
 bench). The large errors at slow_cold, typ and fast_hot came from this.
 The phase lines now have tracks of their own (design note on the OTA's
-layout), the common mode sits within 17 mV of VCM, and the settle bench
-gives the figures below.
+layout), the common mode sits within 17 mV of VCM at fast_hot, and the
+settle bench gives the figures below. The largest step at slow_hot still
+overshoots by 8.6 % at 2.85 ns into the phase, rings to -0.29 %, and is
+still 0.1 % off at 7.6 ns into it (waveform written from the settle deck of
+the clean-clone CI run).
 
 ===========  ===============  ===============  ===========
 Corner       R1 settling (%)  R2 settling (%)  R1 PM (deg)

@@ -46,3 +46,17 @@ top plates to VCMI      24 um (Cs1), 12 um (Ct),      included above
 The figures are from the sampling bench on the schematics (``signoff sim
 signoff/ifdsm.toml sampling --corner slow_hot`` with bank1 on its
 schematic).
+
+4. Drawn Plates
+===============
+
+With bank1 drawn and extracted, its plates carry 80 to 200 fF of routing
+each (design note on bank1's routing), and the input path reached 0.65 ns
+and Ct's VREFP path 0.66 ns at slow_hot. The input gates are now 56 um
+NMOS and 112 um PMOS, the VCM gates 48 um and 96 um, Cs1's top-plate
+switch to VCMI 40 um, Ct's two tone gates in series 40 um PMOS and 5 um NMOS each,
+and Ct's top-plate switch to VCMI 16 um. The sampling bench then gives
+0.591 ns at slow_hot and 0.599 ns at slow_cold at worst, with bank1
+extracted (``signoff sim signoff/ifdsm.toml sampling --corner slow_hot``,
+and the clean-clone CI run for slow_cold). The margin at slow_cold is
+under 1 ps.

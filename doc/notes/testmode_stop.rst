@@ -22,8 +22,8 @@ The test logic raises PASS and DONE on the same clock edge, and both reach
 the analog side through one bridge with equal edges. The run stopped once
 DONE passed 0.5 V, but PASS is measured at half the supply, 0.57 V at
 slow_cold. The stop came at a time point where both lines lay between the
-two levels, so the measure never saw PASS cross. At typ the last time
-point happened to overshoot 0.6 V.
+two levels, so the measure never saw PASS cross. At the corners where PASS was
+found, the time point of the stop happened to lie above the measure level.
 
 3. Fix
 ======

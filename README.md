@@ -23,13 +23,12 @@ a test capacitor and checks the bitstream in about 200 clocks.
 ## 2. Results
 
 The table below gives each row of the specification and of the project at
-its worst corner, from `signoff run signoff/ifdsm.toml` in the work tree of
-this revision (the run of 2026-12-20, 38 minutes on eight cores shared with
-the crossed-corner runs), with the first resonator's OTA (ota) and banks
-(bank1) drawn and extracted, and every other block on its schematic. The
-run ended SIGNOFF FAIL only because the headroom rows, which an earlier
-run had missed, were still listed as open; every other failure is listed
-in `signoff/pending`. The real-number model is not built.
+its worst corner, from `.ci/run` on a clean clone of revision 6348517 (the
+run of 2026-12-20, 29 minutes on eight cores), with the first resonator's
+OTA (ota) and banks (bank1) drawn and extracted, and every other block on
+its schematic. `signoff run signoff/ifdsm.toml` ended SIGNOFF OPEN there:
+every row that fails is listed in `signoff/pending`. The real-number model
+is not built.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -61,10 +60,10 @@ in `signoff/pending`. The real-number model is not built.
 | resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 1.27 % | typ | R1 extracted | not met |
 | resonator_image (project, 8 samples) | at most -60 dBc | -38.9 dBc | slow_cold | R1 extracted | not met |
 
-The one phase-order error is a comparator that had not decided by the
-middle of P1 in one period at slow_cold, where its input lay within its
-metastable window, so neither DAC line rose; the clock generator's own
-edges were in order.
+The one phase-order error is a period at slow_cold in which neither DAC
+line had risen by the middle of P1, which points to a comparator that had
+not decided; the comparator's input was not examined, and every check on
+the clock generator's own edges passed.
 
 The drawn cells have configurations of their own, each with one row on that
 cell alone (`signoff run signoff/bank1.toml` and `signoff/ota.toml`, both
@@ -78,8 +77,9 @@ that row fails without it, and stands in `signoff/pending`.
 
 The noise figure is an estimate from .noise of R1's OTA in its transfer
 configuration plus kT/C of Cs1, because ngspice has no periodic noise
-analysis. On the schematics the resized OTA met every row at the four
-corners (settle, stability and noise benches). With the cells drawn, R1
+analysis. On the schematics the resized OTA met the settling and phase
+margin rows at the four corners and the noise row at slow_cold, where
+that bench alone was run. With the cells drawn, R1
 overshoots by about 8 % and rings after its largest step, which the
 design notes on settling of the drawn first resonator and on pole and
 image of the resonators describe.
@@ -155,23 +155,23 @@ PSP devices into every whole-circuit bench.
 ## 6. CPU time
 
 Each bench runs one ngspice thread. The table gives the wall-clock time of
-each bench in the run of section 2, with 8 to 12 runs sharing eight cores,
-so the CPU time is somewhat lower. The loop bench prints its own cost.
+each bench in the run of section 2, with up to eight runs sharing eight
+cores, so the CPU time is somewhat lower. The loop bench prints its own
+cost.
 
 | Bench | Form | Runs | Seconds a run | PSP evaluations a clock |
 |---|---|---|---|---|
-| loop | command, 320 clocks of the whole core | 4 | 1,644 to 1,921 | 348,503 to 386,129 |
-| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | 1,205 to 1,301 | |
-| startup | deck | 4 | 399 to 497 | |
-| resonator | command, 18 periods of R1 and R2 | 32 | 42 to 59 | about 3 million a run |
-| clkgen | deck | 4 | about 125 | |
-| settle | deck | 4 | 87 to 102 | |
-| sampling | deck | 4 | 40 to 94 | |
-| stability | deck | 4 | 26 to 90 | |
-| quant, ratio, noise | decks | 12 | 3 to 30 | |
+| loop | command, 320 clocks of the whole core | 4 | 1,284 to 1,416 | 348,503 to 386,129 |
+| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | 894 to 937 | |
+| startup | deck | 4 | 297 to 348 | |
+| resonator | command, 18 periods of R1 and R2 | 32 | 28 to 40 | about 3 million a run |
+| clkgen | deck | 4 | 93 to 109 | |
+| settle | deck | 4 | 64 to 70 | |
+| sampling | deck | 4 | 31 to 68 | |
+| stability | deck | 4 | 18 to 53 | |
+| quant, ratio, noise | decks | 12 | 2 to 24 | |
 
-`.ci/run` on a clean clone of this revision took 29 minutes on eight cores
-and 215 CPU-minutes in all (the three configurations, the layouts, the
+That run took 29 minutes on eight cores and 215 CPU-minutes in all (the three configurations, the layouts, the
 planted faults and the tests). A two-core machine therefore needs close
 to two hours, at the edge of CI's 120 minutes; the loop and testmode
-benches are four fifths of it.
+benches are about 70 % of it.
