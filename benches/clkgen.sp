@@ -10,14 +10,19 @@ clkgen: phase order, gaps and bank windows from reset
 
 .param tper   = 12.5n
 .param tstart = 1n
-.param tfree  = {tstart + 1.3*tper}
+.param hold   = 19
+.param tfree  = {tstart + (hold + 1.3)*tper}
 
 * ----------------------------------------------------------------------------
 * Supply, clock, reset and references
 * ----------------------------------------------------------------------------
 * The run starts from zero with the supply ramped, because the latches have
-* no operating point. RST_N rises 0.3 periods after the second clock edge,
-* which starts period 0, so period 0 uses bank A straight as set by reset.
+* no operating point. RST_N is held for the core's start-up time (hold
+* periods, 237.5 ns), the operating condition that lets the bias lines and
+* both common-mode loops settle, because the comparator is slow while its
+* input common mode is still far from VCM. It rises 0.3 periods after the
+* next clock edge, which starts period 0, so period 0 uses bank A straight
+* as set by reset.
 
 vsup vdd 0 pwl(0 0 0.5n {vdd})
 vclk clk_src 0 pulse(0 {vdd} {tstart} 50p 50p {tper/2-50p} {tper})
@@ -45,6 +50,7 @@ xdut inp inn refp refn cm cmi ibias clk rst_n 0 0 dout vdd 0 ifdsm_core
 .csparam half   = {vdd/2}
 .csparam tcycle = {tper}
 .csparam tfree  = {tfree}
+.csparam hold   = {hold}
 
 * ----------------------------------------------------------------------------
 * Run
@@ -73,7 +79,7 @@ define lower(a, b) (a lt b) * a + (a ge b) * b
 save clk xdut.p1a xdut.p1b xdut.p2a xdut.p2b xdut.p1ea xdut.p1eb xdut.p2ea xdut.p2eb
 + xdut.dpa xdut.dna xdut.dpb xdut.dnb xdut.lat
 + xdut.w1sa xdut.w1sb xdut.w1xa xdut.w1xb xdut.w2sa xdut.w2sb xdut.w2xa xdut.w2xb
-tran 20p 127n 0 0.1n uic
+tran 20p 364.5n 0 0.1n uic
 
 let errors = 0
 let gap = 1
@@ -88,7 +94,7 @@ set w2 = ( w2sa w2sb w2xa w2xb )
 
 let k = 1
 while k le 8
-  let edge = 2 + k
+  let edge = 2 + hold + k
   meas tran tk when v(clk)=$&half rise=$&edge
   meas tran tm when v(clk)=$&half fall=$&edge
   let tn = tk + tcycle
@@ -169,6 +175,12 @@ while k le 8
   let errors = errors + (latup lt p2f) + (latup gt p1r) + (latdown lt p1f) + (latdown gt mid2)
 
   let k = k + 1
+end
+
+* a run that stopped early fails every check
+let reached = time[length(time) - 1]
+if reached lt 364n
+  let errors = errors + 1000
 end
 
 let gap = gap * 1e9

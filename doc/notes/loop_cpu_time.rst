@@ -42,6 +42,13 @@ small", and a smooth clock source without breakpoints stopped the same way;
 both failed at the bias input, which now has its own decoupling (design
 note on the bias input).
 
+The loop now settles for 32 clocks before the 256 that it records, where
+it had 64. In the loop bench's DOUT of the clean-clone sign-off run with
+ota and bank1 extracted, the tone over 256 clocks started after 16, 24,
+32, 48 or 64 settling clocks moved by at most 0.003 dB at each of the four
+corners, and the core has started within 19 clocks at slow_cold (design
+note on the core's start-up time). The loop bench is then 290 clocks long.
+
 4. Cost
 =======
 

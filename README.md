@@ -130,6 +130,14 @@ contain the clock generator ramp the supply from zero and start under uic,
 because its latches and the banks' floating capacitors have no DC
 solution.
 
+After VDD and IBIAS are applied, RST_N must be held low for at least 19
+clock periods (237.5 ns), the core's start-up time at slow_cold. Until the
+bias lines and both common-mode loops have settled, the comparator's input
+common mode is far from VCM and its decisions come late (design note on
+the core's start-up time). The clock generator bench releases RST_N then.
+The loop and test-mode benches release it after 2 and 4 periods and record
+only after their settling clocks.
+
 The drawn cells are simulated from Magic's capacitance-only extraction
 with their parallel fingers merged into one device each (m = fingers). The
 kit scales mismatch by m times w times l, so a merged device draws as the
