@@ -430,8 +430,21 @@ proc lane_tracks {p_nets n_nets c_nets} {
                            [lrange $quiet $middle end]]
     }
     set half [expr {([llength $pairs] + 1) / 2}]
-    return [concat $left(port) [lrange $pairs 0 $half-1] $left(inner) $shared \
-                   $right(inner) [lrange $pairs $half end] $right(port)]
+    set tracks [concat $left(port) [lrange $pairs 0 $half-1] $left(inner) $shared \
+                       $right(inner) [lrange $pairs $half end] $right(port)]
+
+    # The boosters' reference lies between the folding nodes' lanes, and
+    # their swing after a large step coupled 36 fF from each onto it. It
+    # gets two empty tracks on each side, as the phase lines do.
+    set spaced {}
+    foreach track $tracks {
+        if {"ref" in $track} {
+            lappend spaced {} {} $track {} {}
+        } else {
+            lappend spaced $track
+        }
+    }
+    return $spaced
 }
 
 # Draws one row with its top at y; returns the y below its lower half channel
