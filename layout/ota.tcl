@@ -223,11 +223,14 @@ proc item_nets {name} {
 # kept, at their absolute x, for the lanes drawn last.
 
 proc stub {half net x y {layer m2}} {
-    global side stubs lane_y row in_centre outer_nets
+    global side stubs lane_y row in_centre outer_nets m4_stubs
     set y_lane [dict get $lane_y($row,$half) $net]
     vline $layer $x $y $y_lane
     cut [expr {$layer eq "m2" ? "via2" : "via3"}] $x $y_lane
     dict lappend stubs $row,$half,$net [expr {$side * $x}]
+    if {$layer eq "m4"} {
+        lappend m4_stubs [list [expr {$side * $x}] $y $y_lane]
+    }
     if {!$in_centre} {
         dict set outer_nets $net 1
     }
@@ -558,6 +561,7 @@ foreach name $drawn {
 
 load ota
 set stubs {}
+set m4_stubs {}
 set outer_nets {}
 set extent 0
 set y 0
@@ -581,15 +585,44 @@ dict for {key xs} $stubs {
     dict lappend lanes $net [list [dict get $lane_y($index,$half) $net] [lsort -integer $xs]]
 }
 
-set field $left_nets
+# The folding nodes and the boosters' own nodes get their spines among
+# their stubs instead. Their rows are narrower than the widest one, and the
+# lanes out to the edge field were most of their load.
+set local_nets {fp gp bap bbp bmp btp}
+
+set field {}
+foreach net $left_nets {
+    if {$net ni $local_nets} {
+        lappend field $net
+    }
+}
 foreach net [lsort [dict keys $lanes]] {
     if {[twin $net] eq $net && ([llength [dict get $lanes $net]] > 1 || $net in $ports)} {
         lappend field $net
     }
 }
 
+# The phase lines' spines go outermost, two pitches clear of the rest.
+# Beside the bias spines they kicked VBNC at every phase edge, and the
+# boosters' reference follows VBNC.
+set clock_nets {HOLD REFRESH holdb refreshb}
+set quiet_field {}
+set clock_field {}
+foreach net $field {
+    if {$net in $clock_nets} {
+        lappend clock_field $net
+    } else {
+        lappend quiet_field $net
+    }
+}
+set field [concat $quiet_field {{} {}} $clock_field]
+
 set k 0
 foreach net $field {
+    if {$net eq ""} {
+        incr k
+        continue
+    }
     if {![dict exists $lanes $net]
             || ([llength [dict get $lanes $net]] < 2 && $net ni $ports)
             || ([twin $net] eq $net && ![dict exists $outer_nets $net] && $net ni $ports)} {
@@ -599,6 +632,67 @@ foreach net $field {
     set spine_x(L,$net) $x
     set spine_x(R,[twin $net]) [expr {-$x}]
     incr k
+}
+
+# Lane length added by a spine at x
+proc spine_cost {net x} {
+    global lanes
+    set cost 0
+    foreach item [dict get $lanes $net] {
+        set xs [lindex $item 1]
+        incr cost [expr {max(0, [lindex $xs 0] - $x) + max(0, $x - [lindex $xs end])}]
+    }
+    return $cost
+}
+
+proc spine_span {net} {
+    global lanes
+    set ys [lmap item [dict get $lanes $net] {lindex $item 0}]
+    return [list [expr {[tcl::mathfunc::min {*}$ys] - 1000}] \
+                 [expr {[tcl::mathfunc::max {*}$ys] + 1000}]]
+}
+
+# Metal4 already drawn at x over the span, the capacitors' stubs included
+proc m4_taken {x span} {
+    global m4_used spine_pitch
+    lassign $span low high
+    foreach item $m4_used {
+        lassign $item used_x used_low used_high
+        if {abs($used_x - $x) < $spine_pitch && $used_low < $high && $used_high > $low} {
+            return 1
+        }
+    }
+    return 0
+}
+
+set m4_used {}
+foreach item $m4_stubs {
+    lassign $item x y0 y1
+    lappend m4_used [list $x [expr {min($y0, $y1) - 1000}] [expr {max($y0, $y1) + 1000}]]
+}
+foreach net $local_nets {
+    set best {}
+    foreach item [dict get $lanes $net] {
+        foreach x [lindex $item 1] {
+            set cost [spine_cost $net $x]
+            if {$best eq "" || $cost < [lindex $best 1]} {
+                set best [list $x $cost]
+            }
+        }
+    }
+    lassign [spine_span $net] low high
+    set span [list $low $high]
+    # Half a pitch off the stub, so that no via3 lands on a via2
+    set x0 [expr {min([lindex $best 0] + $spine_pitch / 2, -$spine_pitch)}]
+    for {set step 0} {1} {incr step} {
+        set x [expr {$x0 + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $spine_pitch}]
+        if {$x <= -$spine_pitch && ![m4_taken $x $span] && ![m4_taken [expr {-$x}] $span]} {
+            break
+        }
+    }
+    set spine_x(L,$net) $x
+    set spine_x(R,[twin $net]) [expr {-$x}]
+    lappend m4_used [list $x $low $high] [list [expr {-$x}] $low $high]
 }
 
 foreach net [dict keys $lanes] {
