@@ -109,3 +109,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 810 0 0 {name=CIB model=cap_cmim w=36u l=36u m=1 
 C {lab_pin.sym} 700 780 0 0 {name=l57 lab=IBIAS}
 C {lab_pin.sym} 700 840 0 0 {name=l58 lab=VSS}
 T {2 pF holds the bias input against coupling from the clock lines, and keeps the trapezoidal rule from ringing on it} 770 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 940 0 0 {name=CBNC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 910 0 0 {name=l59 lab=VBNC}
+C {lab_pin.sym} 700 970 0 0 {name=l60 lab=VSS}
+T {2 pF: the 1 um diode leaves VBNC near 9 kOhm with only gate load, and each HOLD edge kicked it and the boosters' reference by about 20 mV} 770 930 0 0 0.2 0.2 {}
