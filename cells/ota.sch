@@ -330,11 +330,11 @@ C {lab_pin.sym} 4220 2700 0 1 {name=l205 lab=bn}
 C {lab_pin.sym} 4220 2760 0 1 {name=l206 lab=cmref}
 C {lab_pin.sym} 4180 2730 0 0 {name=l207 lab=REFRESH}
 C {lab_pin.sym} 4220 2730 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4200 3120 0 0 {name=CGP model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 3120 0 0 {name=CGP model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 3090 0 1 {name=l213 lab=gp}
 C {lab_pin.sym} 4200 3150 0 1 {name=l214 lab=VSS}
-T {50 fF on the booster output: damps its loop after the booster comes out of slewing} 4270 3110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 3250 0 0 {name=CGN model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+T {25 fF on the booster output damps its loop after slewing. The drawn gp adds 34 fF of wiring, and 50 fF here left a slow tail} 4270 3110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 3250 0 0 {name=CGN model=cap_cmim w=4.08u l=4.08u m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 3220 0 1 {name=l215 lab=gn}
 C {lab_pin.sym} 4200 3280 0 1 {name=l216 lab=VSS}
 T {matched to CGP} 4270 3240 0 0 0.2 0.2 {}

@@ -298,15 +298,18 @@ proc draw_capacitor {name x row_top} {
     set d  [cap_growth $name]
     set cx [expr {$x - 5510 - $d}]
     set cy [expr {$row_top - 3460 - $d}]
+    # A MIM below the unit moves the strap down with its top edge, so
+    # that no TopMetal1 sliver under 1.64 um sticks out above it
+    set ty [expr {$cy + min($d, 0)}]
     place $cell $cx $cy
-    rect m6   [expr {$cx + 2000 + $d}] [expr {$cy + 1000}] [expr {$cx + 4840 + $d}] [expr {$cy + 2640}]
-    rect m5   [expr {$cx + 3900 + $d}] [expr {$cy + 900}]  [expr {$cx + 4520 + $d}] [expr {$cy + 2130}]
-    rect via5 [expr {$cx + 3900 + $d}] [expr {$cy + 1510}] [expr {$cx + 4520 + $d}] [expr {$cy + 2130}]
+    rect m6   [expr {$cx + 2000 + $d}] [expr {$ty + 1000}] [expr {$cx + 4840 + $d}] [expr {$ty + 2640}]
+    rect m5   [expr {$cx + 3900 + $d}] [expr {$ty + 900}]  [expr {$cx + 4520 + $d}] [expr {$ty + 2130}]
+    rect via5 [expr {$cx + 3900 + $d}] [expr {$ty + 1510}] [expr {$cx + 4520 + $d}] [expr {$ty + 2130}]
     rect m5   [expr {$cx + 3400 + $d}] [expr {$cy - 3460 - $d}] [expr {$cx + 5010 + $d}] [expr {$cy - 2760 - $d}]
-    cut via4 [expr {$cx + 4210 + $d}] [expr {$cy + 1100}]
+    cut via4 [expr {$cx + 4210 + $d}] [expr {$ty + 1100}]
     cut via4 [expr {$cx + 4810 + $d}] [expr {$cy - 3100 - $d}]
     dict with capacitor($name) {
-        stub up $top    [expr {$cx + 4210 + $d}] [expr {$cy + 1100}] m4
+        stub up $top    [expr {$cx + 4210 + $d}] [expr {$ty + 1100}] m4
         stub up $bottom [expr {$cx + 4810 + $d}] [expr {$cy - 3100 - $d}] m4
     }
     return [expr {$cx - 3460 - $d - 1000}]
