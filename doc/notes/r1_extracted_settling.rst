@@ -82,11 +82,122 @@ error; that was not checked further. Switches of 0.2 um length in bank1's
 feedback and sampling paths were also drawn, but Magic's extraction of
 that layout did not finish within 10 minutes, so no figure exists for it.
 
-4. Status
+4. Causes in the OTA's Wiring
+=============================
+
+The waveform of the largest step at slow_hot was written from a copy of
+the settle deck, and single groups of the extracted OTA's wiring
+capacitance were removed from copies of that deck. The common mode of R1's
+outputs fell by about 18 mV during the step and came back with a time
+constant of about 2 ns, but the differential tail did not follow it. The
+tail was still there with the wiring of ctrl, cmref and the refreshed
+capacitors removed, and it vanished when only the 5.2 fF between HOLD and
+VBNC was removed. The slow part was therefore not the common-mode loop.
+Three couplings were found, each with its own fix.
+
+- The boosters' reference (ref) ran the full width of three channels
+  between the lanes of fp and fn, with 36 fF from each. The folding nodes'
+  swing after the step moved the reference of both boosters.
+- The lanes of fp, gp and the boosters' internal nodes ran from narrow rows
+  out to spines at the edge of the widest row. These lanes were most of
+  the load on gp (77 fF) and on the boosters' nodes, which slowed the
+  boosters and cost phase margin.
+- Each HOLD edge kicked VBNC through 5.2 fF. VBNC is set by a 1 um diode
+  and carried only some 300 fF of gate and wiring load, so the kick was
+  estimated at 20 mV, with a recovery of about 2 ns. The reference ref
+  follows VBNC through M13.
+
+The table gives the error at 5 ns and at 7 ns into the phase with each
+group removed (settle deck copy, slow_hot, extracted layout). The first
+three rows use the OTA as it stood before section 5, the others the OTA
+with the local spines of section 5.
+
+===========================================================  ========  ========
+Capacitance removed                                          5 ns (%)  7 ns (%)
+===========================================================  ========  ========
+None (before section 5)                                      0.240     -0.120
+fp and fn to ref (72.6 fF)                                   0.035     -0.080
+fp and fn to cs (134 fF)                                     0.151     -0.109
+None (local spines)                                          0.106     -0.059
+All wiring of the OTA                                        0.105     0.003
+All wiring of VBNC (29.6 fF)                                 0.080     0.003
+Phase lines to VBNC and VBPC (11 fF)                         0.082     0.001
+All wiring of VBP, of VBN or of VBPC                         0.105 to  -0.055 to
+                                                             0.124     -0.061
+===========================================================  ========  ========
+
+With the OTA's schematic and bank1 extracted the same deck gave 0.112 %
+at 5 ns and 0.006 % at 7 ns, and with the OTA extracted and bank1's
+schematic it gave 0.368 %.
+
+5. Attempts on the Drawn OTA
+============================
+
+The table gives R1's settling error from the settle bench and its phase
+margin from the stability bench, with ota and bank1 extracted, for each
+change kept in turn (``signoff sim signoff/ifdsm.toml settle --corner
+CORNER`` and ``stability --corner slow_cold``).
+
+======================================================================  ========  =========  =========
+Change                                                                  slow_hot  slow_cold  PM at
+                                                                        (%)       (%)        slow_cold
+======================================================================  ========  =========  =========
+None                                                                    0.240     0.111      59.1 deg
+ref two empty tracks from fp and fn (36.5 to 8.1 fF each)               0.084     0.041      59.4 deg
+Spines of fp, gp and the boosters' nodes beside their devices           0.106     0.114      60.9 deg
+Phase-line spines outermost, 2 pF from VBNC to VSS in the bias cell     0.107     0.106      60.9 deg
+CGP and CGN 50 to 25 fF                                                 0.012     0.083      61.1 deg
+======================================================================  ========  =========  =========
+
+The slow_cold figure of the first row is the one of section 2. The local
+spines took gp from 77 to 34 fF and fp from 160 to 137 fF.
+
+The spines beside the devices removed the ring, so the figure at 5 ns no
+longer fell where the ring crossed zero. Without the ring the slow tail
+set the figure at both corners until VBNC was decoupled. The 25 fF booster
+capacitors then shortened the recovery from the overshoot. Variants that
+were not kept, all on copies of the settle deck with the layout of the row
+before the last one, are listed below.
+
+=============================================  =========================
+Variant                                        Error at 5 ns
+=============================================  =========================
+2 pF on VBP or on VBN as well                  0.090 and 0.085 % (slow_cold)
+2 pF on VBPC as well                           0.178 % (slow_cold)
+CGP and CGN 35 fF                              0.082 % (slow_cold), 0.044 % (slow_hot)
+CGP and CGN removed                            0.143 % (slow_cold)
+=============================================  =========================
+
+6. Status
 =========
 
-The settling row stays open for R1 at the slow corners and the phase
-margin row at slow_cold, 0.9 deg short. Closing them needs the
-large-signal overshoot damped, which means less capacitance on the OTA's
-folding nodes and on bank1's output-side and summing-side plates, rather
-than more current.
+R1 now meets the settling row at every corner and the phase margin row at
+slow_cold, with ota and bank1 extracted. The table gives the figures of
+the final layout (``signoff sim signoff/ifdsm.toml BENCH --corner
+CORNER``). The noise and start-up figures were taken with the 25 fF
+capacitors drawn before their strap was moved inside the plate, which
+changes no net by more than 1 fF.
+
+==========  ===========  ===========  ===========  ===========
+Corner      Bench        R1           R2           Limit
+==========  ===========  ===========  ===========  ===========
+slow_hot    settle       0.012 %      0.030 %      0.1 %
+slow_cold   settle       0.083 %      0.045 %      0.1 %
+typ         settle       0.040 %      0.031 %      0.1 %
+fast_hot    settle       0.004 %      0.015 %      0.1 %
+slow_cold   stability    61.1 deg     63.8 deg     60 deg
+slow_hot    stability    65.7 deg     68.9 deg     60 deg
+fast_hot    stability    69.8 deg     71.0 deg     60 deg
+==========  ===========  ===========  ===========  ===========
+
+The noise bench gives 26.7 uVrms in band at slow_cold (at most 40), and the
+start-up bench a largest common-mode error of 3.9 mV at fast_hot (at most
+5 mV).
+
+No PSP device was added, and no bias current changed, so the power and the
+loop bench's cost stay as they were. The output swing is unchanged, so the
+headroom row was not rerun. The margin at slow_cold is small. The error
+there still has a tail of about 0.1 % from 5 to 5.5 ns that decays with a
+time constant of about 1.3 ns, and about half of it remains with all of
+the OTA's wiring removed, so it lies in the circuit rather than in the
+layout.
