@@ -192,7 +192,25 @@ fast_hot    stability    69.8 deg     71.0 deg     60 deg
 
 The noise bench gives 26.7 uVrms in band at slow_cold (at most 40), and the
 start-up bench a largest common-mode error of 3.9 mV at fast_hot (at most
-5 mV).
+5 mV), against 4.6 mV before these changes.
+
+The settle bench was also run at four of the crossed corners (``signoff sim
+benches/crossed.toml settle --corner CORNER``). The table gives R1's error
+there.
+
+===============  ==============  ===============
+Corner           Before (%)      Final (%)
+===============  ==============  ===============
+sf_low_hot       0.31            0.010
+fs_low_hot       0.20            0.007
+ff_low_hot                       0.034
+ss_low_hot_bcs   0.52            0.132
+===============  ==============  ===============
+
+The figures before are those of the crossed-corner run with R1 extracted,
+which gives only the worse of the two resonators at ff_low_hot (0.094 %).
+At ss_low_hot_bcs R1 still misses the row, with the same late tail as at
+slow_cold.
 
 No PSP device was added, and no bias current changed, so the power and the
 loop bench's cost stay as they were. The output swing is unchanged, so the
