@@ -606,8 +606,8 @@ foreach net [lsort [dict keys $lanes]] {
 }
 
 # The phase lines' spines go outermost, two pitches clear of the rest.
-# Beside the bias spines they kicked VBNC at every phase edge, and the
-# boosters' reference follows VBNC.
+# Among the others they lay on both sides of ref's spine and coupled 14 fF
+# onto the boosters' reference.
 set clock_nets {HOLD REFRESH holdb refreshb}
 set quiet_field {}
 set clock_field {}
