@@ -153,20 +153,27 @@ The slow_cold figure of the first row is the one of section 2. The local
 spines took gp from 77 to 34 fF and fp from 160 to 137 fF.
 
 The spines beside the devices removed the ring, so the figure at 5 ns no
-longer fell where the ring crossed zero. Without the ring the slow tail
-set the figure at both corners until VBNC was decoupled. The 25 fF booster
-capacitors then shortened the recovery from the overshoot. Variants that
-were not kept, all on copies of the settle deck with the layout of the row
-before the last one, are listed below.
+longer fell where the ring crossed zero, and a slow tail of the opposite
+sign set it at both corners. Decoupling VBNC removed that tail at
+slow_hot, which left the recovery from the overshoot as the figure there.
+The 25 fF booster capacitors shortened that recovery.
 
-=============================================  =========================
-Variant                                        Error at 5 ns
-=============================================  =========================
-2 pF on VBP or on VBN as well                  0.090 and 0.085 % (slow_cold)
-2 pF on VBPC as well                           0.178 % (slow_cold)
-CGP and CGN 35 fF                              0.082 % (slow_cold), 0.044 % (slow_hot)
-CGP and CGN removed                            0.143 % (slow_cold)
-=============================================  =========================
+The variants below were not kept. The first four were run on copies of
+the settle deck with the layout of the row before the last one, the others
+with the final layout (slow_cold unless marked).
+
+===============================================  ==================================
+Variant                                          Error at 5 ns
+===============================================  ==================================
+2 pF on VBP or on VBN as well                    0.090 and 0.085 %
+2 pF on VBPC as well                             0.178 %
+CGP and CGN 35 fF                                0.082 %, and 0.044 % at slow_hot
+CGP and CGN removed                              0.143 %
+1 pF from ref to VSS                             0.124 %
+M13 and M14 three times as wide                  0.089 %
+Booster tails 90 uA, booster sinks 120 uA        0.561 % (1.01 % at 5.5 ns)
+M11 and M12 1.5 times as wide                    0.009 % (0.083 % at 5.75 ns)
+===============================================  ==================================
 
 6. Status
 =========
@@ -215,7 +222,8 @@ slow_cold.
 No PSP device was added, and no bias current changed, so the power and the
 loop bench's cost stay as they were. The output swing is unchanged, so the
 headroom row was not rerun. The margin at slow_cold is small. The error
-there still has a tail of about 0.1 % from 5 to 5.5 ns that decays with a
-time constant of about 1.3 ns, and about half of it remains with all of
-the OTA's wiring removed, so it lies in the circuit rather than in the
-layout.
+there still has a hump of about 0.1 % between 5 and 5.75 ns that then
+decays with a time constant of about 1.3 ns. About half of it remains with
+all of the OTA's wiring removed, so it lies in the circuit rather than in
+the layout. It grew tenfold with more booster current and did not move with
+a stiffer ref, which points to the boosters' recovery from slewing.
