@@ -153,8 +153,8 @@ The slow_cold figure of the first row is the one of section 2. The local
 spines took gp from 77 to 34 fF and fp from 160 to 137 fF.
 
 The spines beside the devices removed the ring, so the figure at 5 ns no
-longer fell where the ring crossed zero, and a slow tail of the opposite
-sign set it at both corners. Decoupling VBNC removed that tail at
+longer fell where the ring crossed zero, and a slow tail set it at both
+corners. Decoupling VBNC removed that tail at
 slow_hot, which left the recovery from the overshoot as the figure there.
 The 25 fF booster capacitors shortened that recovery.
 
