@@ -19,6 +19,7 @@ xdut mid mid mid mid mid mid mid mid mid mid
 + lo hi lo hi lo hi lo hi lo lo lo lo
 + lo hi lo hi lo hi lo hi
 + lo hi lo hi lo hi lo hi
++ lo lo lo lo
 + hi lo vdd 0 bank1
 
 * ----------------------------------------------------------------------------

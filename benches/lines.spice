@@ -6,12 +6,15 @@
 * decided bit D, DB. These subcircuits form from them the lines that the
 * clock generator gives the resonator, each through 50 ohm with the edges of
 * its stimulus. lines1 serves R1, which transfers in P1 and samples in P2,
-* and lines2 serves R2, which samples in P1 and transfers in P2.
+* and lines2 serves R2, which samples in P1 and transfers in P2. The
+* output-side lines of the windows (_B and _D) follow the window by 30 ps,
+* an RC delay and a threshold, because the clock generator forms them with
+* one or two inverters after it.
 
 .subckt lines1 P1 P1E P2 P2E WA WB XA XB D DB
 + P1A P1A_B P1B P1B_B P2A P2A_B P2B P2B_B P1EA P1EB P2EA P2EB
 + DPA DPA_B DNA DNA_B DPB DPB_B DNB DNB_B
-+ WSA WSA_B WSB WSB_B WXA WXA_B WXB WXB_B
++ WSA WSA_B WSB WSB_B WXA WXA_B WXB WXB_B WSA_D WSB_D WXA_D WXB_D
 b1  s1  0 v = v(P1)*v(WA)/vdd
 b2  s2  0 v = vdd-v(P1)*v(WA)/vdd
 b3  s3  0 v = v(P1)*v(WB)/vdd
@@ -33,13 +36,13 @@ b18 s18 0 v = vdd-v(P1)*v(WB)*v(D)/(vdd*vdd)
 b19 s19 0 v = v(P1)*v(WB)*v(DB)/(vdd*vdd)
 b20 s20 0 v = vdd-v(P1)*v(WB)*v(DB)/(vdd*vdd)
 b21 s21 0 v = v(WA)*(vdd-v(XA))/vdd
-b22 s22 0 v = vdd-v(WA)*(vdd-v(XA))/vdd
+b22 s22 0 v = vdd/2*(1-tanh((v(d29)-vdd/2)/0.03))
 b23 s23 0 v = v(WB)*(vdd-v(XB))/vdd
-b24 s24 0 v = vdd-v(WB)*(vdd-v(XB))/vdd
+b24 s24 0 v = vdd/2*(1-tanh((v(d30)-vdd/2)/0.03))
 b25 s25 0 v = v(WA)*v(XA)/vdd
-b26 s26 0 v = vdd-v(WA)*v(XA)/vdd
+b26 s26 0 v = vdd/2*(1-tanh((v(d31)-vdd/2)/0.03))
 b27 s27 0 v = v(WB)*v(XB)/vdd
-b28 s28 0 v = vdd-v(WB)*v(XB)/vdd
+b28 s28 0 v = vdd/2*(1-tanh((v(d32)-vdd/2)/0.03))
 r1  s1  P1A   50
 r2  s2  P1A_B 50
 r3  s3  P1B   50
@@ -68,6 +71,24 @@ r25 s25 WXA   50
 r26 s26 WXA_B 50
 r27 s27 WXB   50
 r28 s28 WXB_B 50
+
+* output-side delay
+r29 s21 d29 50
+r30 s23 d30 50
+r31 s25 d31 50
+r32 s27 d32 50
+c29 d29 0 0.87p
+c30 d30 0 0.87p
+c31 d31 0 0.87p
+c32 d32 0 0.87p
+b29 s29 0 v = vdd/2*(1+tanh((v(d29)-vdd/2)/0.03))
+b30 s30 0 v = vdd/2*(1+tanh((v(d30)-vdd/2)/0.03))
+b31 s31 0 v = vdd/2*(1+tanh((v(d31)-vdd/2)/0.03))
+b32 s32 0 v = vdd/2*(1+tanh((v(d32)-vdd/2)/0.03))
+r33 s29 WSA_D 50
+r34 s30 WSB_D 50
+r35 s31 WXA_D 50
+r36 s32 WXB_D 50
 .ends lines1
 
 * R2's bank A samples in the P1 of its window and transfers in the P2, so
@@ -76,13 +97,13 @@ r28 s28 WXB_B 50
 .subckt lines2 P1 P1E P2 P2E WA WB XA XB D DB
 + P1A P1A_B P1B P1B_B P2A P2A_B P2B P2B_B P1EA P1EB P2EA P2EB
 + DPA DPA_B DNA DNA_B DPB DPB_B DNB DNB_B
-+ WSA WSA_B WSB WSB_B WXA WXA_B WXB WXB_B
++ WSA WSA_B WSB WSB_B WXA WXA_B WXB WXB_B WSA_D WSB_D WXA_D WXB_D
 xl P1 P1E P2 P2E WB WA XA XB D DB
 + P1A P1A_B P1B P1B_B n1 n2 n3 n4 P1EA P1EB n5 n6
 + DPA DPA_B DNA DNA_B DPB DPB_B DNB DNB_B
-+ n7 n8 n9 n10 n11 n12 n13 n14 lines1
++ n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 lines1
 xm P1 P1E P2 P2E WA WB XA XB D DB
 + m1 m2 m3 m4 P2A P2A_B P2B P2B_B m5 m6 P2EA P2EB
 + m7 m8 m9 m10 m11 m12 m13 m14
-+ WSA WSA_B WSB WSB_B WXA WXA_B WXB WXB_B lines1
++ WSA WSA_B WSB WSB_B WXA WXA_B WXB WXB_B WSA_D WSB_D WXA_D WXB_D lines1
 .ends lines2

@@ -58,21 +58,25 @@ rlat  0     lat 50
 xl1 hi hi 0 0 hi 0 0 0 hi 0
 + p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
 + dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
-+ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1 lines1
++ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
++ wsa_d_1 wsb_d_1 wxa_d_1 wxb_d_1 lines1
 xl2 hi hi 0 0 0 hi 0 0 hi 0
 + p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
 + dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
-+ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2 lines2
++ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
++ wsa_d_2 wsb_d_2 wxa_d_2 wxb_d_2 lines2
 
 xr1 vinp vinn y1p y1n vrefp vrefn vcm vcmi p1 p2
 + p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
 + dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
 + wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
++ wsa_d_1 wsb_d_1 wxa_d_1 wxb_d_1
 + ten tone vbp vbpc vbnc vbn vdd 0 res1
 xr2 y1p y1n y2p y2n vrefp vrefn vcm vcmi p1 p2
 + p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
 + dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
 + wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
++ wsa_d_2 wsb_d_2 wxa_d_2 wxb_d_2
 + vbp vbpc vbnc vbn vdd 0 res2
 xq  y2p y2n lat dp dn q qb vdd 0 quant
 

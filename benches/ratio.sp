@@ -40,11 +40,13 @@ vrp1 vrefp1 0 0.80
 xl1 lo lo hi hi hi lo lo lo lo lo
 + p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
 + dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
-+ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1 lines1
++ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
++ wsa_d_1 wsb_d_1 wxa_d_1 wxb_d_1 lines1
 xb1 vinp1 vinn1 sump1 sumn1 outp1 outn1 vrefp1 vrefn vcm vcmi1
 + p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
 + dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
 + wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
++ wsa_d_1 wsb_d_1 wxa_d_1 wxb_d_1
 + lo lo vdd 0 bank1
 vcmi1 vcmi1 vcmi 0
 
@@ -64,11 +66,13 @@ vsump2 sump2 0 0.25
 xl2 hi hi lo lo hi lo lo lo hi lo
 + p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
 + dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
-+ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2 lines2
++ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
++ wsa_d_2 wsb_d_2 wxa_d_2 wxb_d_2 lines2
 xb2 inp2 inn2 sump2 sumn2 outp2 outn2 vrefp2 vrefn vcm vcmi2
 + p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
 + dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
 + wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
++ wsa_d_2 wsb_d_2 wxa_d_2 wxb_d_2
 + vdd 0 bank2
 vcmi2 vcmi2 vcmi 0
 

@@ -345,7 +345,8 @@ puts $init "setcs sourcepath = ( \$sourcepath $root )"
 close $init
 
 set lines {p1a p1a_b p1b p1b_b p2a p2a_b p2b p2b_b p1ea p1eb p2ea p2eb
-    dpa dpa_b dna dna_b dpb dpb_b dnb dnb_b wsa wsa_b wsb wsb_b wxa wxa_b wxb wxb_b}
+    dpa dpa_b dna dna_b dpb dpb_b dnb dnb_b wsa wsa_b wsb wsb_b wxa wxa_b wxb wxb_b
+    wsa_d wsb_d wxa_d wxb_d}
 foreach resonator {1 2} {
     set bus($resonator) [join [lmap line $lines {format %s_%s $line $resonator}]]
 }

@@ -73,12 +73,14 @@ vso  so  0 {vcm_v}
 xla p1 p1e p2 p2e hi 0 0 0 hi 0
 + p1a_a p1a_b_a p1b_a p1b_b_a p2a_a p2a_b_a p2b_a p2b_b_a p1ea_a p1eb_a p2ea_a p2eb_a
 + dpa_a dpa_b_a dna_a dna_b_a dpb_a dpb_b_a dnb_a dnb_b_a
-+ wsa_a wsa_b_a wsb_a wsb_b_a wxa_a wxa_b_a wxb_a wxb_b_a lines1
++ wsa_a wsa_b_a wsb_a wsb_b_a wxa_a wxa_b_a wxb_a wxb_b_a
++ wsa_d_a wsb_d_a wxa_d_a wxb_d_a lines1
 
 xba vinp vinn sump_a sumn_a outp_a outn_a vrefp vrefn vcm vcmi
 + p1a_a p1a_b_a p1b_a p1b_b_a p2a_a p2a_b_a p2b_a p2b_b_a p1ea_a p1eb_a p2ea_a p2eb_a
 + dpa_a dpa_b_a dna_a dna_b_a dpb_a dpb_b_a dnb_a dnb_b_a
-+ wsa_a wsa_b_a wsb_a wsb_b_a wxa_a wxa_b_a wxb_a wxb_b_a 0 0 vdd 0 bank1
++ wsa_a wsa_b_a wsb_a wsb_b_a wxa_a wxa_b_a wxb_a wxb_b_a
++ wsa_d_a wsb_d_a wxa_d_a wxb_d_a 0 0 vdd 0 bank1
 rspa sp sump_a 10
 rsna sp sumn_a 10
 ropa so outp_a 10
@@ -87,7 +89,8 @@ rona so outn_a 10
 xbb vinp vinn sump_b sumn_b outp_b outn_b vrefp vrefn vcm vcmi
 + p1a_a p1a_b_a p1b_a p1b_b_a p2a_a p2a_b_a p2b_a p2b_b_a p1ea_a p1eb_a p2ea_a p2eb_a
 + dpa_a dpa_b_a dna_a dna_b_a dpb_a dpb_b_a dnb_a dnb_b_a
-+ wsa_a wsa_b_a wsb_a wsb_b_a wxa_a wxa_b_a wxb_a wxb_b_a ten ton vdd 0 bank1
++ wsa_a wsa_b_a wsb_a wsb_b_a wxa_a wxa_b_a wxb_a wxb_b_a
++ wsa_d_a wsb_d_a wxa_d_a wxb_d_a ten ton vdd 0 bank1
 rten hi ten 50
 rton hi ton 50
 rspb sp sump_b 10
@@ -105,12 +108,14 @@ ronb so outn_b 10
 xlc p2 p2e p1 p1e hi 0 0 0 hi 0
 + p1a_c p1a_b_c p1b_c p1b_b_c p2a_c p2a_b_c p2b_c p2b_b_c p1ea_c p1eb_c p2ea_c p2eb_c
 + dpa_c dpa_b_c dna_c dna_b_c dpb_c dpb_b_c dnb_c dnb_b_c
-+ wsa_c wsa_b_c wsb_c wsb_b_c wxa_c wxa_b_c wxb_c wxb_b_c lines2
++ wsa_c wsa_b_c wsb_c wsb_b_c wxa_c wxa_b_c wxb_c wxb_b_c
++ wsa_d_c wsb_d_c wxa_d_c wxb_d_c lines2
 
 xbc y1p y1n sump_c sumn_c outp_c outn_c vrefp vrefn vcm vcmi
 + p1a_c p1a_b_c p1b_c p1b_b_c p2a_c p2a_b_c p2b_c p2b_b_c p1ea_c p1eb_c p2ea_c p2eb_c
 + dpa_c dpa_b_c dna_c dna_b_c dpb_c dpb_b_c dnb_c dnb_b_c
-+ wsa_c wsa_b_c wsb_c wsb_b_c wxa_c wxa_b_c wxb_c wxb_b_c vdd 0 bank2
++ wsa_c wsa_b_c wsb_c wsb_b_c wxa_c wxa_b_c wxb_c wxb_b_c
++ wsa_d_c wsb_d_c wxa_d_c wxb_d_c vdd 0 bank2
 rspc sp sump_c 10
 rsnc sp sumn_c 10
 ropc so outp_c 10

@@ -99,21 +99,25 @@ rtona 0     tonea 50
 xl1a sp1a sp1ea sp2a sp2ea sw1aa sw1ba sxaa sxba sda sdba
 + p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
 + dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
-+ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a lines1
++ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a
++ wsa_d_1a wsb_d_1a wxa_d_1a wxb_d_1a lines1
 xl2a sp1a sp1ea sp2a sp2ea sw2aa sw2ba sxaa sxba sda sdba
 + p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
 + dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
-+ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a lines2
++ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a
++ wsa_d_2a wsb_d_2a wxa_d_2a wxb_d_2a lines2
 
 xr1a vinpa vinna y1pa y1na vrefpa vrefna vcma vcmia p1a p2a
 + p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
 + dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
 + wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a
++ wsa_d_1a wsb_d_1a wxa_d_1a wxb_d_1a
 + tena tonea vbpa vbpca vbnca vbna vdd 0 res1
 xr2a y1pa y1na y2pa y2na vrefpa vrefna vcma vcmia p1a p2a
 + p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
 + dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
 + wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a
++ wsa_d_2a wsb_d_2a wxa_d_2a wxb_d_2a
 + vbpa vbpca vbnca vbna vdd 0 res2
 xqa  y2pa y2na lata dpa dna qa qba vdd 0 quant
 
@@ -177,12 +181,14 @@ rlatb slatb latb 50
 xl2b sp1b sp1eb sp2b sp2eb sw2ab sw2bb sxab sxbb sdb sdbb
 + p1a_2b p1a_b_2b p1b_2b p1b_b_2b p2a_2b p2a_b_2b p2b_2b p2b_b_2b p1ea_2b p1eb_2b p2ea_2b p2eb_2b
 + dpa_2b dpa_b_2b dna_2b dna_b_2b dpb_2b dpb_b_2b dnb_2b dnb_b_2b
-+ wsa_2b wsa_b_2b wsb_2b wsb_b_2b wxa_2b wxa_b_2b wxb_2b wxb_b_2b lines2
++ wsa_2b wsa_b_2b wsb_2b wsb_b_2b wxa_2b wxa_b_2b wxb_2b wxb_b_2b
++ wsa_d_2b wsb_d_2b wxa_d_2b wxb_d_2b lines2
 
 xr2b vinpb vinnb y2pb y2nb vrefpb vrefnb vcmb vcmib p1b p2b
 + p1a_2b p1a_b_2b p1b_2b p1b_b_2b p2a_2b p2a_b_2b p2b_2b p2b_b_2b p1ea_2b p1eb_2b p2ea_2b p2eb_2b
 + dpa_2b dpa_b_2b dna_2b dna_b_2b dpb_2b dpb_b_2b dnb_2b dnb_b_2b
 + wsa_2b wsa_b_2b wsb_2b wsb_b_2b wxa_2b wxa_b_2b wxb_2b wxb_b_2b
++ wsa_d_2b wsb_d_2b wxa_d_2b wxb_d_2b
 + vbpb vbpcb vbncb vbnb vdd 0 res2
 xqb  y2pb y2nb latb dpb dnb qb qbb vdd 0 quant
 

@@ -47,11 +47,13 @@ rp2  p2  p2g 50
 xl1 p1 p1e p2 p2e wa wb xa xb d db
 + p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
 + dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
-+ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1 lines1
++ wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
++ wsa_d_1 wsb_d_1 wxa_d_1 wxb_d_1 lines1
 xl2 p1 p1e p2 p2e w2a w2b xa xb d db
 + p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
 + dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
-+ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2 lines2
++ wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
++ wsa_d_2 wsb_d_2 wxa_d_2 wxb_d_2 lines2
 
 * ----------------------------------------------------------------------------
 * References, bias and the mid-scale input, shared by the four circuits
@@ -80,21 +82,25 @@ xa1 vinp vinn ya1p ya1n vrefp vrefn vcm vcmi p1g p2g
 + p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
 + dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
 + wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
++ wsa_d_1 wsb_d_1 wxa_d_1 wxb_d_1
 + 0 0 vbp vbpc vbnc vbn vdd 0 res1
 xb1 vinp vinn yb1p yb1n vrefp vrefn vcm vcmi p1g p2g
 + p1a_1 p1a_b_1 p1b_1 p1b_b_1 p2a_1 p2a_b_1 p2b_1 p2b_b_1 p1ea_1 p1eb_1 p2ea_1 p2eb_1
 + dpa_1 dpa_b_1 dna_1 dna_b_1 dpb_1 dpb_b_1 dnb_1 dnb_b_1
 + wsa_1 wsa_b_1 wsb_1 wsb_b_1 wxa_1 wxa_b_1 wxb_1 wxb_b_1
++ wsa_d_1 wsb_d_1 wxa_d_1 wxb_d_1
 + 0 0 vbp vbpc vbnc vbn vdd 0 res1
 xa2 vinp vinn ya2p ya2n vrefp vrefn vcm vcmi p1g p2g
 + p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
 + dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
 + wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
++ wsa_d_2 wsb_d_2 wxa_d_2 wxb_d_2
 + vbp vbpc vbnc vbn vdd 0 res2
 xb2 vinp vinn yb2p yb2n vrefp vrefn vcm vcmi p1g p2g
 + p1a_2 p1a_b_2 p1b_2 p1b_b_2 p2a_2 p2a_b_2 p2b_2 p2b_b_2 p1ea_2 p1eb_2 p2ea_2 p2eb_2
 + dpa_2 dpa_b_2 dna_2 dna_b_2 dpb_2 dpb_b_2 dnb_2 dnb_b_2
 + wsa_2 wsa_b_2 wsb_2 wsb_b_2 wxa_2 wxa_b_2 wxb_2 wxb_b_2
++ wsa_d_2 wsb_d_2 wxa_d_2 wxb_d_2
 + vbp vbpc vbnc vbn vdd 0 res2
 
 * ----------------------------------------------------------------------------

@@ -52,6 +52,10 @@ C {iopin.sym} -600 620 0 0 {name=p35 lab=WXA}
 C {iopin.sym} -600 640 0 0 {name=p36 lab=WXA_B}
 C {iopin.sym} -600 660 0 0 {name=p37 lab=WXB}
 C {iopin.sym} -600 680 0 0 {name=p38 lab=WXB_B}
+C {iopin.sym} -700 540 0 0 {name=p41 lab=WSA_D}
+C {iopin.sym} -700 560 0 0 {name=p42 lab=WSB_D}
+C {iopin.sym} -700 580 0 0 {name=p43 lab=WXA_D}
+C {iopin.sym} -700 600 0 0 {name=p44 lab=WXB_D}
 C {iopin.sym} -600 700 0 0 {name=p39 lab=VDD}
 C {iopin.sym} -600 720 0 0 {name=p40 lab=VSS}
 T {wiring} 200 -90 0 0 0.4 0.4 {}
@@ -233,9 +237,10 @@ C {lab_pin.sym} 3180 1560 0 0 {name=l122 lab=P2A_B}
 C {lab_pin.sym} 3220 1590 0 1 {name=l123 lab=VCM}
 C {lab_pin.sym} 3220 1560 0 1 {name=l124 lab=VDD}
 T {bank A feedback capacitor exchange} 4200 -90 0 0 0.4 0.4 {}
+T {output-side NMOS on the _D lines, an inverter later, so the summing side opens first} 4200 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=Mxo0an l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l125 lab=cfx_oa}
-C {lab_pin.sym} 4180 0 0 0 {name=l126 lab=WSA}
+C {lab_pin.sym} 4180 0 0 0 {name=l126 lab=WSA_D}
 C {lab_pin.sym} 4220 30 0 1 {name=l127 lab=OUTP}
 C {lab_pin.sym} 4220 0 0 1 {name=l128 lab=VSS}
 T {straight} 4350 -20 0 0 0.25 0.25 {}
@@ -251,7 +256,7 @@ C {lab_pin.sym} 4220 290 0 1 {name=l135 lab=SUMN}
 C {lab_pin.sym} 4220 260 0 1 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 390 0 0 {name=Mxo1an l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 360 0 1 {name=l137 lab=cfx_oa}
-C {lab_pin.sym} 4180 390 0 0 {name=l138 lab=WXA}
+C {lab_pin.sym} 4180 390 0 0 {name=l138 lab=WXA_D}
 C {lab_pin.sym} 4220 420 0 1 {name=l139 lab=OUTN}
 C {lab_pin.sym} 4220 390 0 1 {name=l140 lab=VSS}
 T {exchanged} 4350 370 0 0 0.25 0.25 {}
@@ -267,7 +272,7 @@ C {lab_pin.sym} 4220 680 0 1 {name=l147 lab=SUMP}
 C {lab_pin.sym} 4220 650 0 1 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 780 0 0 {name=Myo0an l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 750 0 1 {name=l149 lab=cfy_oa}
-C {lab_pin.sym} 4180 780 0 0 {name=l150 lab=WSA}
+C {lab_pin.sym} 4180 780 0 0 {name=l150 lab=WSA_D}
 C {lab_pin.sym} 4220 810 0 1 {name=l151 lab=OUTN}
 C {lab_pin.sym} 4220 780 0 1 {name=l152 lab=VSS}
 T {straight} 4350 760 0 0 0.25 0.25 {}
@@ -283,7 +288,7 @@ C {lab_pin.sym} 4220 1070 0 1 {name=l159 lab=SUMP}
 C {lab_pin.sym} 4220 1040 0 1 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1170 0 0 {name=Myo1an l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1140 0 1 {name=l161 lab=cfy_oa}
-C {lab_pin.sym} 4180 1170 0 0 {name=l162 lab=WXA}
+C {lab_pin.sym} 4180 1170 0 0 {name=l162 lab=WXA_D}
 C {lab_pin.sym} 4220 1200 0 1 {name=l163 lab=OUTP}
 C {lab_pin.sym} 4220 1170 0 1 {name=l164 lab=VSS}
 T {exchanged} 4350 1150 0 0 0.25 0.25 {}
@@ -459,9 +464,10 @@ C {lab_pin.sym} 7180 1560 0 0 {name=l286 lab=P2B_B}
 C {lab_pin.sym} 7220 1590 0 1 {name=l287 lab=VCM}
 C {lab_pin.sym} 7220 1560 0 1 {name=l288 lab=VDD}
 T {bank B feedback capacitor exchange} 8200 -90 0 0 0.4 0.4 {}
+T {output-side NMOS on the _D lines, an inverter later, so the summing side opens first} 8200 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8200 0 0 0 {name=Mxo0bn l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8220 -30 0 1 {name=l289 lab=cfx_ob}
-C {lab_pin.sym} 8180 0 0 0 {name=l290 lab=WSB}
+C {lab_pin.sym} 8180 0 0 0 {name=l290 lab=WSB_D}
 C {lab_pin.sym} 8220 30 0 1 {name=l291 lab=OUTP}
 C {lab_pin.sym} 8220 0 0 1 {name=l292 lab=VSS}
 T {straight} 8350 -20 0 0 0.25 0.25 {}
@@ -477,7 +483,7 @@ C {lab_pin.sym} 8220 290 0 1 {name=l299 lab=SUMN}
 C {lab_pin.sym} 8220 260 0 1 {name=l300 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8200 390 0 0 {name=Mxo1bn l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8220 360 0 1 {name=l301 lab=cfx_ob}
-C {lab_pin.sym} 8180 390 0 0 {name=l302 lab=WXB}
+C {lab_pin.sym} 8180 390 0 0 {name=l302 lab=WXB_D}
 C {lab_pin.sym} 8220 420 0 1 {name=l303 lab=OUTN}
 C {lab_pin.sym} 8220 390 0 1 {name=l304 lab=VSS}
 T {exchanged} 8350 370 0 0 0.25 0.25 {}
@@ -493,7 +499,7 @@ C {lab_pin.sym} 8220 680 0 1 {name=l311 lab=SUMP}
 C {lab_pin.sym} 8220 650 0 1 {name=l312 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8200 780 0 0 {name=Myo0bn l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8220 750 0 1 {name=l313 lab=cfy_ob}
-C {lab_pin.sym} 8180 780 0 0 {name=l314 lab=WSB}
+C {lab_pin.sym} 8180 780 0 0 {name=l314 lab=WSB_D}
 C {lab_pin.sym} 8220 810 0 1 {name=l315 lab=OUTN}
 C {lab_pin.sym} 8220 780 0 1 {name=l316 lab=VSS}
 T {straight} 8350 760 0 0 0.25 0.25 {}
@@ -509,7 +515,7 @@ C {lab_pin.sym} 8220 1070 0 1 {name=l323 lab=SUMP}
 C {lab_pin.sym} 8220 1040 0 1 {name=l324 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8200 1170 0 0 {name=Myo1bn l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8220 1140 0 1 {name=l325 lab=cfy_ob}
-C {lab_pin.sym} 8180 1170 0 0 {name=l326 lab=WXB}
+C {lab_pin.sym} 8180 1170 0 0 {name=l326 lab=WXB_D}
 C {lab_pin.sym} 8220 1200 0 1 {name=l327 lab=OUTP}
 C {lab_pin.sym} 8220 1170 0 1 {name=l328 lab=VSS}
 T {exchanged} 8350 1150 0 0 0.25 0.25 {}
