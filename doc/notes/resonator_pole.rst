@@ -22,14 +22,14 @@ A run costs about 3 million PSP evaluations (33 s at typ).
 2. Failure
 ==========
 
-Every row of the bench is missed. On the schematics at typ, with no
-mismatch, the poles of R1 and R2 lie 0.51 and 0.55 % outside the unit
+Every row of the bench was missed. On the schematics at typ, with no
+mismatch, the poles of R1 and R2 lay 0.51 and 0.55 % outside the unit
 circle (radius 1.0046 to 1.0055), with a y[n-1] term of about -1 %, and
-the image is -74 dBc. With 8 mismatch samples the pole errors are 0.47 to
+the image was -74 dBc. With 8 mismatch samples the pole errors were 0.47 to
 0.67 % and 0.53 to 0.58 %, and the image -81 to -54 dBc. With ota and
-bank1 extracted, the 32 runs (4 corners, 8 samples) give pole errors of
+bank1 extracted, the 32 runs (4 corners, 8 samples) gave pole errors of
 0.61 to 1.39 % and 0.53 to 1.27 % and images of -60.4 to -38.9 dBc, and
-the first sample at typ gives R2's y1 coefficient 0.88 % off its DAC
+the first sample at typ gave R2's y1 coefficient 0.88 % off its DAC
 coefficient (``signoff run signoff/ifdsm.toml``, extracted layout).
 
 3. Cause
@@ -40,18 +40,119 @@ of bank1 at a quarter of their width roughly halved R1's excess feedback
 coefficient (0.0085 to 0.004) and its y[n-1] term (-0.009 to -0.003). The
 main cause on the schematics is therefore signal-dependent charge from
 those switches, which lands on the feedback capacitors' floating plates
-when they open. With the first drawn OTA, the held output of R1 also moved during
-the hold phase (about 6 % at 1.2 ns into it, then 3.6 % above its value at
-the end of the transfer), and R2's y1 coefficient was 3 to 4 % off. That
-layout coupled the phase lines onto the common-mode feedback's reference
-(design note on the OTA's layout); with that mended the y1 coefficient is
-0.88 % off at typ, and the hold phase was not looked at again. The extraction of the earlier bank1
-layout also showed unequal couplings onto the summing nodes; those of the
-present one were not examined one by one.
+when they open. One window line drove both sides of each feedback
+capacitor, and the output-side NMOS, whose source sits near 0.6 V, turns
+off earlier in the falling edge than the summing-side NMOS at VCMI, so the
+output side opened first.
 
-4. Status
+With the first drawn OTA, the held output of R1 also moved during the hold
+phase (about 6 % at 1.2 ns into it, then 3.6 % above its value at the end
+of the transfer), and R2's y1 coefficient was 3 to 4 % off. That layout
+coupled the phase lines onto the common-mode feedback's reference (design
+note on the OTA's layout). With that mended the y1 coefficient is 0.88 %
+off at typ, and the hold phase was not looked at again.
+
+4. Bottom-Plate Order
+=====================
+
+The summing-side switches of each feedback capacitor stay on the window
+lines (S straight, X exchanged), and the output-side NMOS switches take a
+delayed window line (_D) of their own. The clock generator forms each _D
+line with one inverter from the window's complement, which already drives
+the output-side PMOS switches. An ending window therefore opens its
+summing side first, then the output-side PMOS and NMOS, so the charge
+injected on the output side cannot change the capacitor's differential
+charge, and the summing side injects at the common mode of VCMI. No line
+closes again after it has opened, because each output-side line follows
+its own window through inverters.
+
+The new ports are listed below. bank2 has the same four, and the clock
+generator gives W1SA_D to W1XB_D to R1 and W2SA_D to W2XB_D to R2.
+
+===========  =================================================================
+Port         Drives
+===========  =================================================================
+WSA_D        output-side NMOS of both feedback capacitors of bank A, straight
+WSB_D        output-side NMOS of both feedback capacitors of bank B, straight
+WXA_D        output-side NMOS of both feedback capacitors of bank A, exchanged
+WXB_D        output-side NMOS of both feedback capacitors of bank B, exchanged
+===========  =================================================================
+
+The clock generator grows from 292 to 308 PSP devices (eight inverters),
+and the loop from 669 to 685. The window lines lost the output-side NMOS
+gates and fell sooner, so R2's window fell 9 ps before P1 at fast_hot. The
+NMOS of R2's window NOR that the latch drives was narrowed from 4.44 to
+2.96 um to keep that fall after P1, and R1's complement inverters were
+doubled to speed its _D lines.
+
+The lags below are VDD/2 crossings of bank A's straight windows in a copy
+of the clock generator testbench's deck with the window lines saved (R1
+extracted). The output-side lines of an ending window cross VDD/2 61 to
+515 ps after the window. At the start of a window, R1's _D line crosses
+VDD/2 up to 55 ps after P1A has risen, while the output-side PMOS is
+already on.
+
+=========  ==========  ==========  ==========  ===================
+Corner     Resonator   W to W_B    W to W_D    P1A or P2A to W_D
+                       (fall, ps)  (fall, ps)  (rise, ps)
+=========  ==========  ==========  ==========  ===================
+fast_hot   R1          125         289         11
+fast_hot   R2          61          137         -124
+slow_cold  R1          239         515         55
+slow_cold  R2          116         242         -193
+=========  ==========  ==========  ==========  ===================
+
+Block benches model the output-side lines (_B and _D) as the window
+delayed by 30 ps, half the least lag in the table. Lags of 30 ps and
+60 ps gave the same pole radius on the schematics (section 5).
+
+5. Attempts
+===========
+
+The attempts are listed below. Each names its resonator bench run
+(``signoff sim --corner C signoff/ifdsm.toml resonator``), on the
+schematics without mismatch (``--schematic --samples 0``), on the
+schematics with 8 mismatch samples, or with ota and bank1 extracted and
+8 samples. Attempts 1 to 3 used copies of the netlists in which only the
+bench's lines were changed.
+
+===  ====================================================  =========  ===============  ===============  ===============  =================
+No.  Change                                                Corner     Netlist          R1 pole (%)      R2 pole (%)      Image (dBc)
+===  ====================================================  =========  ===============  ===============  ===============  =================
+0    none                                                  typ        schematic        0.570            0.561            -78.9
+0    none                                                  typ        extracted, 8     0.61 to 1.11     0.83 to 1.27     -56.3 to -45.6
+1    summing side on its own lines, opened at the fall     typ        schematic        0.088            0.228            -60.2
+     of P2E (R1) or P1E (R2)
+1    as 1                                                  typ        extracted, 8     0.42 to 0.92     0.24 to 0.56     -56.2 to -45.5
+2    summing side on the window, both output-side lines    typ        schematic        0.095            0.234            -60.5
+     60 ps later
+3    as 2 with 30 ps                                       typ        schematic        0.091            0.238            -61.3
+4    output-side NMOS on _D (30 ps), PMOS on the window's  typ        schematic        0.223            0.149            -61.6
+     complement without lag in the bench
+5    as 4 with the complement also 30 ps late, as the      typ        schematic        0.097            0.249            -61.6
+     clock generator gives it
+5    as 5                                                  typ        schematic, 8     0.09 to 0.24     0.16 to 0.29     -69.6 to -55.0
+5    as 5                                                  typ        extracted, 8     0.35 to 0.99     0.16 to 0.66     -54.4 to -44.2
+===  ====================================================  =========  ===============  ===============  ===============  =================
+
+In attempts 1 to 5 the y[n-1] term fell from about -1 % to +0.1 % on the
+schematics, and the same gain came whether the summing side opened 30 ps
+or 0.2 ns ahead. On the schematic without mismatch the image rose from
+-78.9 to about -61 dBc, because R1's bank A input gain rose by 0.3 %
+against bank B (input mismatch 0.07 to 0.19 %). The two banks are drawn
+alike in the schematic, so that difference most likely comes from the bench's
+sequence and its fit of 8 equations to 7 unknowns a bank. It was not
+traced further.
+
+6. Status
 =========
 
-The rows stay open. Opening the summing-side switches before the
-output-side ones, as the early phases already do for sampling, is the
-first change to try.
+The change is kept as attempt 5. On the schematics both poles now meet
+the 0.5 % row with mismatch. With bank1 and ota extracted, R1's bank A
+differs between its exchange states (radius 0.9965 to 0.9969 straight,
+1.0035 to 1.0099 exchanged, at typ) and that spread follows the mismatch
+samples, so R1's pole is still missed. The image is still missed in every
+netlist, set by R1's bank-to-bank input gain mismatch (0.93 to 2.24 %
+extracted at typ against 0.11 to 0.44 % on the schematics), which the
+bottom-plate order does not change. Both point to bank1's layout and to
+switch mismatch, which are the next to be examined.
