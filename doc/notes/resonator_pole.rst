@@ -148,11 +148,24 @@ traced further.
 =========
 
 The change is kept as attempt 5. On the schematics both poles now meet
-the 0.5 % row with mismatch. With bank1 and ota extracted, R1's bank A
-differs between its exchange states (radius 0.9965 to 0.9969 straight,
-1.0035 to 1.0099 exchanged, at typ) and that spread follows the mismatch
-samples, so R1's pole is still missed. The image is still missed in every
-netlist, set by R1's bank-to-bank input gain mismatch (0.93 to 2.24 %
-extracted at typ against 0.11 to 0.44 % on the schematics), which the
+the 0.5 % row with mismatch. The table below gives the rows with ota and
+bank1 extracted and 8 mismatch samples at every corner, after the change
+(resonator bench, extracted layout). Before it the same 32 runs gave
+0.61 to 1.39 %, 0.53 to 1.27 % and -60.4 to -38.9 dBc.
+
+=========  ===============  ===============  =================
+Corner     R1 pole (%)      R2 pole (%)      Image (dBc)
+=========  ===============  ===============  =================
+typ        0.35 to 0.99     0.16 to 0.66     -54.4 to -44.2
+slow_cold  0.81 to 1.27     0.15 to 1.23     -41.8 to -38.3
+slow_hot   0.50 to 0.98     0.57 to 1.11     -47.9 to -42.8
+fast_hot   0.32 to 1.19     0.26 to 0.43     -58.6 to -43.2
+=========  ===============  ===============  =================
+
+All three rows are still missed. R1's bank A differs between its exchange
+states in every corner (radius 0.996 to 0.997 straight, 1.003 to 1.013
+exchanged), and the exchanged state spreads with the mismatch samples. The
+image is set by R1's bank-to-bank input gain mismatch (0.76 to 3.41 %
+extracted against 0.11 to 0.44 % on the schematics at typ), which the
 bottom-plate order does not change. Both point to bank1's layout and to
 switch mismatch, which are the next to be examined.
