@@ -144,7 +144,43 @@ alike in the schematic, so that difference most likely comes from the bench's
 sequence and its fit of 8 equations to 7 unknowns a bank. It was not
 traced further.
 
-6. Status
+6. Other Rows
+=============
+
+The rows of the benches that the change touches are given below (``signoff
+sim --corner C signoff/ifdsm.toml BENCH``, ota and bank1 extracted).
+bank1 passes its own configuration after the change (``signoff run
+signoff/bank1.toml``, SIGNOFF PASS, 6 passed).
+
+==========  =========  ===========================  =============  =============
+Bench       Corner     Row                          Before         After
+==========  =========  ===========================  =============  =============
+clkgen      slow_cold  phase_gap (ns)               0.816          0.787
+clkgen      slow_cold  early_lead (ns)              0.266          0.265
+clkgen      slow_cold  window_gap (ns)              0.335          0.303
+clkgen      slow_cold  phase_order (count)          1              1
+clkgen      fast_hot   phase_gap (ns)               0.446          0.431
+clkgen      fast_hot   early_lead (ns)              0.214          0.213
+clkgen      fast_hot   window_gap (ns)              0.214          0.194
+clkgen      fast_hot   phase_order (count)          0              0
+settle      slow_hot   settling, R1 and R2 (%)      0.240, 0.037   0.242, 0.046
+sampling    slow_hot   residue (%), tau (ns)        not run        0.024, 0.593
+==========  =========  ===========================  =============  =============
+
+The phase-order error at slow_cold is the same before and after the change.
+It is the period in which neither DAC line has risen by the middle of P1,
+because the comparator has not decided.
+
+The loop bench at typ stopped at 3.763 us of 4.025 us with "timestep too
+small" at IBIAS, the node of the design note on the bias input. Up to that
+point it took 166,788 iterations over 301 clocks (ngspice's total, as its
+transient count reads twice that after the stop), 554 a clock against
+549.5 before, so with 685 PSP devices it costs about 379,500
+evaluations a clock at typ. Scaled from the 577.2 iterations a clock of
+slow_cold, the worst corner would come to about 398,600 against the limit
+of 400,000.
+
+7. Status
 =========
 
 The change is kept as attempt 5. On the schematics both poles now meet
