@@ -65,8 +65,11 @@ puts $deck "* IFDSM loop bench, fs/4 tone at -6 dBFS
 .options reltol=1e-3 trtol=10 method=trap xmu=0.4 klu
 
 * supply, bias and references
+* The bias pin carries 2 pF, as a pad and its wiring would. Without it the
+* run at typ stopped with \"timestep too small\" at IBIAS.
 vdd  vdd 0 pwl(0 0 0.5n {vdd})
 iib  vdd ibias 20u
+cib  ibias 0 2p
 vrp  vrp_s  0 0.80
 vrn  vrn_s  0 0.40
 vcm  vcm_s  0 0.60

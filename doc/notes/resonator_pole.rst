@@ -172,13 +172,23 @@ It is the period in which neither DAC line has risen by the middle of P1,
 because the comparator has not decided.
 
 The loop bench at typ stopped at 3.763 us of 4.025 us with "timestep too
-small" at IBIAS, the node of the design note on the bias input. Up to that
-point it took 166,788 iterations over 301 clocks (ngspice's total, as its
-transient count reads twice that after the stop), 554 a clock against
-549.5 before, so with 685 PSP devices it costs about 379,500
-evaluations a clock at typ. Scaled from the 577.2 iterations a clock of
-slow_cold, the worst corner would come to about 398,600 against the limit
-of 400,000.
+small" at IBIAS, the node of the design note on the bias input. With 2 pF
+on the bias pin in the bench's stimulus, as a pad and its wiring would
+give, it ran to the end. The table gives that run (loop bench, typ, ota
+and bank1 extracted). Scaled from the 577.2 iterations a clock of
+slow_cold before the change, the worst corner comes to about 395,400
+evaluations a clock. The pin capacitance was run at typ only.
+
+==============================  =============  =============
+Figure                          Before         After
+==============================  =============  =============
+PSP devices                     669            685
+Iterations a clock              549.5          549.4
+Evaluations a clock             367,582        376,322
+Tone error (dB)                 not run        0.029
+Headroom (V)                    not run        0.348
+Power (mW)                      not run        5.534
+==============================  =============  =============
 
 7. Status
 =========
