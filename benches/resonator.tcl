@@ -4,23 +4,17 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts bench.tcl]
 
 proc fail {message} {
     puts stderr "resonator: $message"
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
+if {[catch {bench::environment} environment]} {
+    fail $environment
 }
-set dir $::env(SIGNOFF_DIR)
-set vdd $::env(SIGNOFF_VDD)
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-if {![string is double -strict $vdd] || $vdd <= 0} {
-    fail "SIGNOFF_VDD is not a supply voltage ($vdd)"
-}
+dict with environment {}
 
 # ----------------------------------------------------------------------------
 # Ideal coefficients

@@ -357,19 +357,9 @@ proc draw_device {name turned x row_top up down} {
 proc draw_tap {kind left right row_top tap_top lane_down} {
     upvar stubs stubs
     set net [expr {$kind eq "n" ? "VSS" : "VDD"}]
-    set mid [expr {$tap_top - 300}]
-    if {$kind eq "n"} {
-        rect psd [expr {$left - 300}] $tap_top [expr {$right - 300}] [expr {$tap_top - 600}]
-        rect psc [expr {$left - 200}] [expr {$mid - 150}] [expr {$right - 400}] [expr {$mid + 150}]
-    } else {
-        rect nwell [expr {$left - 1000}] [expr {$tap_top - 1100}] $right [expr {$row_top + 300}]
-        rect nsd [expr {$left - 300}] $tap_top [expr {$right - 300}] [expr {$tap_top - 600}]
-        rect nsc [expr {$left - 200}] [expr {$mid - 150}] [expr {$right - 400}] [expr {$mid + 150}]
-    }
-    rect m1 [expr {$left - 200}] [expr {$mid - 200}] [expr {$right - 400}] [expr {$mid + 200}]
-    cut via1 [expr {$right - 600}] $mid
-    dict lappend stubs down,$net [expr {$right - 600}]
-    vline m2 [expr {$right - 600}] $mid [dict get $lane_down $net]
+    lassign [tap_strip $kind $left $right $row_top $tap_top] x mid
+    dict lappend stubs down,$net $x
+    vline m2 $x $mid [dict get $lane_down $net]
 }
 
 proc draw_block {which plan halves y} {

@@ -56,3 +56,22 @@ proc label_at {text layer x y port} {
         select clear
     }
 }
+
+# Tap strip under a row, with the well of a p row and a via up at its right
+# end; returns the via's x and y
+proc tap_strip {kind left right row_top tap_top} {
+    set mid [expr {$tap_top - 300}]
+    if {$kind eq "n"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        rect nwell [expr {$left - 1000}] [expr {$tap_top - 1100}] $right [expr {$row_top + 300}]
+        set diffusion nsd
+        set contact nsc
+    }
+    rect $diffusion [expr {$left - 300}] $tap_top [expr {$right - 300}] [expr {$tap_top - 600}]
+    rect $contact [expr {$left - 200}] [expr {$mid - 150}] [expr {$right - 400}] [expr {$mid + 150}]
+    rect m1 [expr {$left - 200}] [expr {$mid - 200}] [expr {$right - 400}] [expr {$mid + 200}]
+    cut via1 [expr {$right - 600}] $mid
+    return [list [expr {$right - 600}] $mid]
+}

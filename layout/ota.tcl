@@ -327,18 +327,8 @@ proc draw_item {name x row_top} {
 
 # Tap strip under a group, and the group's own well on a p row
 proc draw_tap {kind net left right row_top tap_top} {
-    set mid [expr {$tap_top - 300}]
-    if {$kind eq "n"} {
-        rect psd [expr {$left - 300}] $tap_top [expr {$right - 300}] [expr {$tap_top - 600}]
-        rect psc [expr {$left - 200}] [expr {$mid - 150}] [expr {$right - 400}] [expr {$mid + 150}]
-    } else {
-        rect nwell [expr {$left - 1000}] [expr {$tap_top - 1100}] $right [expr {$row_top + 300}]
-        rect nsd [expr {$left - 300}] $tap_top [expr {$right - 300}] [expr {$tap_top - 600}]
-        rect nsc [expr {$left - 200}] [expr {$mid - 150}] [expr {$right - 400}] [expr {$mid + 150}]
-    }
-    rect m1 [expr {$left - 200}] [expr {$mid - 200}] [expr {$right - 400}] [expr {$mid + 200}]
-    cut via1 [expr {$right - 600}] $mid
-    stub down $net [expr {$right - 600}] $mid
+    lassign [tap_strip $kind $left $right $row_top $tap_top] x mid
+    stub down $net $x $mid
 }
 
 # Devices of a group from its right edge leftwards; returns its left edge

@@ -24,7 +24,10 @@ give R2's. The exchange of the feedback capacitors is part of the window
 state, so no exchange lines are left. A phase line rises only while its
 bank's window is up, so the order of window and phase holds by
 construction. The gates are drawn as transistors with the line drivers
-sized for their loads: 292 devices, and none in the banks.
+sized for their loads: 292 devices, and none in the banks. Eight
+inverters were added later for the delayed output-side lines of the
+feedback capacitors (design note on pole and image of the resonators),
+which brings the clock generator to 308 devices.
 
 2. Failures
 ===========
