@@ -45,7 +45,7 @@ ib   vdd     ibias 20u
 
 xdut inp inn refp refn cm cmi ibias clk rst_n 0 0 dout vdd 0 ifdsm_core
 
-.options reltol=1e-3
+.options reltol=1e-3 trtol=10 method=trap xmu=0.4 klu
 
 .csparam half   = {vdd/2}
 .csparam tcycle = {tper}

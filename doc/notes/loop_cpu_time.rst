@@ -42,12 +42,22 @@ small", and a smooth clock source without breakpoints stopped the same way;
 both failed at the bias input, which now has its own decoupling (design
 note on the bias input).
 
-The loop now settles for 32 clocks before the 256 that it records, where
-it had 64. In the loop bench's DOUT of the clean-clone sign-off run with
-ota and bank1 extracted, the tone over 256 clocks started after 16, 24,
-32, 48 or 64 settling clocks moved by at most 0.003 dB at each of the four
-corners, and the core has started within 19 clocks at slow_cold (design
-note on the core's start-up time). The loop bench is then 290 clocks long.
+Shortening the loop's 64 settling clocks was tried and rejected. In the
+loop bench's DOUT of the clean-clone sign-off run with ota and bank1
+extracted, the tone over 256 clocks started after 16, 24, 32, 48 or 64
+settling clocks moved by at most 0.003 dB at each of the four corners. A
+run with 32 settling clocks, however, cost 595.7 iterations a clock at
+slow_cold against 577.2, because the power-up from the supply ramp weighs
+more in a shorter run, which gave 408,031 evaluations a clock with the
+clock generator's delayed lines (685 devices). The loop keeps 64.
+
+The clock generator and start-up benches moved to the loop's options
+(trapezoidal rule, xmu = 0.4, trtol = 10), which halved their run times at
+slow_cold (285 to 149 s and 508 to 314 s). The clock generator's gap,
+early lead and window gap moved by 0.7, 1.8 and 5.3 ps and its phase order
+stayed at 0. The start-up bench's worst common-mode error moved from 0.33
+to 0.42 mV against its 5 mV row. The start-up deck runs without KLU,
+because its operating point did not converge with it.
 
 4. Cost
 =======
