@@ -558,15 +558,23 @@ proc measure::least_squares {rows values} {
 
 # Fits one resonator's held outputs to its loop equation, bank by bank:
 #   y[n] = -a(s) y[n-2] + previous * y[n-1] + input * x[n-INPUT_DELAY]
-#          + slope * r[n-INPUT_DELAY] + dac * d[n-BIT_DELAY] + offset
+#          + slope * r[n-INPUT_DELAY] + dac * d[n-BIT_DELAY] + offset(s)
 # The loop equations have no term in y[n-1]. It is fitted because charge
 # left on the summing nodes by the other bank would otherwise move into the
-# other coefficients. RECORDS holds one item a period, {y x r d s}: held
-# output, input, input slope at the sampling instant, DAC level and exchange
-# state (0 or 1) of the period's transfer. Bank A serves the even periods.
-# The slope term is fitted only with SLOPE 1. Returns a dictionary with keys
-# A and B, each holding feedback (a at states 0 and 1), previous, input,
-# slope, dac, offset, residual (the largest in magnitude) and equations.
+# other coefficients. The offset is fitted per exchange state because the
+# charge that a bank's switches inject depends on the state, and a shared
+# offset would read that difference as a pole error. RECORDS holds one item
+# a period, {y x r d s}: held output, input, input slope at the sampling
+# instant, DAC level and exchange state (0 or 1) of the period's transfer.
+# Bank A serves the even periods. The slope term is fitted only with SLOPE 1.
+#
+# A bank needs at least twice as many equations as unknowns, and each of
+# its exchange states at least twice its own two, so that a missing term
+# shows in the residual rather than in the coefficients.
+#
+# Returns a dictionary with keys A and B, each holding feedback (a at
+# states 0 and 1), previous, input, slope, dac, offset (at states 0 and 1),
+# residual (the largest in magnitude), rms and equations.
 proc measure::resonator_fit {records input_delay bit_delay first slope} {
     variable number
 
@@ -596,12 +604,13 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
         }
         incr n
     }
-    set unknowns [expr {6 + $slope}]
+    set unknowns [expr {7 + $slope}]
 
     set result [dict create]
     foreach bank {A B} parity {0 1} {
         set rows   {}
         set values {}
+        set counts {0 0}
         for {set n $first} {$n < [llength $records]} {incr n} {
             if {$n % 2 != $parity} {
                 continue
@@ -617,12 +626,22 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
             if {$slope} {
                 lappend row $rate
             }
-            lappend rows [concat $row [list $dac 1.0]]
+            lappend row $dac [expr {$state == 0 ? 1.0 : 0.0}] [expr {$state == 1 ? 1.0 : 0.0}]
+            lappend rows $row
             lappend values $y
+            lset counts $state [expr {[lindex $counts $state] + 1}]
         }
-        if {[llength $rows] <= $unknowns} {
-            error "resonator_fit: bank $bank has [llength $rows] equations for $unknowns unknowns"
+
+        # Overdetermination
+        if {[llength $rows] < 2 * $unknowns} {
+            error "resonator_fit: bank $bank has [llength $rows] equations for $unknowns unknowns, needs [expr {2 * $unknowns}]"
         }
+        foreach state {0 1} {
+            if {[lindex $counts $state] < 4} {
+                error "resonator_fit: bank $bank has [lindex $counts $state] equations in exchange state $state, needs 4"
+            }
+        }
+
         if {[catch {least_squares $rows $values} fit]} {
             error "resonator_fit: bank $bank: $fit"
         }
@@ -630,10 +649,16 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
         if {!$slope} {
             set solution [linsert $solution 4 0.0]
         }
-        lassign $solution straight exchanged previous input rate dac offset
+        lassign $solution straight exchanged previous input rate dac offset0 offset1
+        set sum 0.0
+        foreach residual $residuals {
+            set sum [expr {$sum + $residual * $residual}]
+        }
+        set freedom [expr {[llength $rows] - $unknowns}]
         dict set result $bank [dict create feedback [list $straight $exchanged] \
-            previous $previous input $input slope $rate dac $dac offset $offset \
-            residual [largest_magnitude $residuals] equations [llength $rows]]
+            previous $previous input $input slope $rate dac $dac \
+            offset [list $offset0 $offset1] residual [largest_magnitude $residuals] \
+            rms [expr {sqrt($sum / $freedom)}] equations [llength $rows]]
     }
     return $result
 }

@@ -18,9 +18,9 @@ proc near {value expected tolerance} {
 # ----------------------------------------------------------------------------
 
 set bank_a [dict create feedback {1.004 0.997} previous -0.010 input 0.401 \
-    slope -1.2e-10 dac -0.399 offset 2.0e-4]
+    slope -1.2e-10 dac -0.399 offset {2.0e-4 -1.5e-4}]
 set bank_b [dict create feedback {0.995 1.006} previous -0.008 input 0.398 \
-    slope -1.0e-10 dac -0.402 offset -3.0e-4]
+    slope -1.0e-10 dac -0.402 offset {-3.0e-4 0.5e-4}]
 
 # Records {y x r d s} of a resonator that follows the fitted equation
 # exactly from period FIRST on, with pseudo-random inputs, slopes and bits
@@ -42,7 +42,8 @@ proc synthetic {bank_a bank_b count input_delay bit_delay first} {
             set d [lindex $records [expr {$n - $bit_delay}] 3]
             set y [expr {-[lindex [dict get $bank feedback] $state] * $before
                 + [dict get $bank previous] * $previous + [dict get $bank input] * $x
-                + [dict get $bank slope] * $r + [dict get $bank dac] * $d + [dict get $bank offset]}]
+                + [dict get $bank slope] * $r + [dict get $bank dac] * $d
+                + [lindex [dict get $bank offset] $state]}]
         }
         lappend records [list $y $input $slope $dac $state]
     }
@@ -50,17 +51,34 @@ proc synthetic {bank_a bank_b count input_delay bit_delay first} {
 }
 
 # 1 for each coefficient of BANK within 1 ppm of EXPECTED, else 0, in the
-# order previous, input, slope, dac, offset, feedback at states 0 and 1
+# order previous, input, slope, dac, offset and feedback at states 0 and 1
 proc recovered {fit bank expected} {
     set coefficients [dict get $fit $bank]
     set result {}
-    foreach key {previous input slope dac offset} {
+    foreach key {previous input slope dac} {
         set value  [dict get $coefficients $key]
         set target [dict get $expected $key]
         lappend result [expr {$target == 0.0 ? $value == 0.0 : [near $value $target 1e-6]}]
     }
-    foreach value [dict get $coefficients feedback] target [dict get $expected feedback] {
-        lappend result [near $value $target 1e-6]
+    foreach key {offset feedback} {
+        foreach value [dict get $coefficients $key] target [dict get $expected $key] {
+            lappend result [near $value $target 1e-6]
+        }
+    }
+    return $result
+}
+
+# Exchange state of every period of BANK (0 for A, 1 for B) set to STATE,
+# and to the other state at the periods in OTHER
+proc restate {records bank state other} {
+    set n 0
+    set result {}
+    foreach record $records {
+        if {$n % 2 == $bank} {
+            lset record 4 [expr {$n in $other ? 1 - $state : $state}]
+        }
+        lappend result $record
+        incr n
     }
     return $result
 }
@@ -169,117 +187,170 @@ set flat_b $bank_b
 dict set flat_a slope 0.0
 dict set flat_b slope 0.0
 
+set all   {1 1 1 1 1 1 1 1}
+set r1    {2 1 2 1}
+set r2    {1 2 2 0}
+
 test resonator_fit-1.1 {R1's delays: each bank's coefficients come back} -body {
-    set fit [measure::resonator_fit [synthetic $bank_a $bank_b 26 2 1 2] 2 1 2 1]
+    set fit [measure::resonator_fit [synthetic $bank_a $bank_b 34 2 1 2] {*}$r1]
     list [recovered $fit A $bank_a] [recovered $fit B $bank_b]
-} -result {{1 1 1 1 1 1 1} {1 1 1 1 1 1 1}}
+} -result [list $all $all]
 
 test resonator_fit-1.2 {R2's delays without a slope term} -body {
-    set fit [measure::resonator_fit [synthetic $flat_a $flat_b 26 1 2 2] 1 2 2 0]
+    set fit [measure::resonator_fit [synthetic $flat_a $flat_b 30 1 2 2] {*}$r2]
     list [recovered $fit A $flat_a] [recovered $fit B $flat_b]
-} -result {{1 1 1 1 1 1 1} {1 1 1 1 1 1 1}}
+} -result [list $all $all]
 
 test resonator_fit-1.3 {banks swapped in the data give swapped coefficients} -body {
-    set fit [measure::resonator_fit [synthetic $bank_b $bank_a 26 2 1 2] 2 1 2 1]
+    set fit [measure::resonator_fit [synthetic $bank_b $bank_a 34 2 1 2] {*}$r1]
     list [recovered $fit A $bank_a] [recovered $fit B $bank_b] \
         [recovered $fit A $bank_b] [recovered $fit B $bank_a]
-} -result {{0 0 0 0 0 0 0} {0 0 0 0 0 0 0} {1 1 1 1 1 1 1} {1 1 1 1 1 1 1}}
+} -result [list [lrepeat 8 0] [lrepeat 8 0] $all $all]
 
 test resonator_fit-1.4 {exact records leave no residual, and the equations are counted} -body {
-    set fit [measure::resonator_fit [synthetic $bank_a $bank_b 26 2 1 2] 2 1 2 1]
-    list [expr {[dict get $fit A residual] < 1e-12}] [dict get $fit A equations] \
-        [dict get $fit B equations]
-} -result {1 12 12}
+    set fit [measure::resonator_fit [synthetic $bank_a $bank_b 34 2 1 2] {*}$r1]
+    list [expr {[dict get $fit A residual] < 1e-12}] [expr {[dict get $fit B rms] < 1e-12}] \
+        [dict get $fit A equations] [dict get $fit B equations]
+} -result {1 1 16 16}
 
-test resonator_fit-1.5 {a disturbed output shows as the residual of its bank only} -body {
-    set records [synthetic $bank_a $bank_b 26 2 1 2]
-    lset records 25 0 [expr {[lindex $records 25 0] - 5e-4}]
-    set fit [measure::resonator_fit $records 2 1 2 1]
-    list [expr {[dict get $fit A residual] < 1e-12}] [expr {[dict get $fit B residual] > 1e-4}]
-} -result {1 1}
+test resonator_fit-1.5 {a disturbed output shows as the residual of its bank only, either bank} -body {
+    set result {}
+    foreach period {33 32} {
+        set records [synthetic $bank_a $bank_b 34 2 1 2]
+        lset records $period 0 [expr {[lindex $records $period 0] - 5e-4}]
+        set fit [measure::resonator_fit $records {*}$r1]
+        foreach bank {A B} {
+            lappend result [expr {[dict get $fit $bank residual] > 1e-4}] \
+                [expr {[dict get $fit $bank rms] > 1e-5}]
+        }
+    }
+    set result
+} -result {0 0 1 1 1 1 0 0}
 
 test resonator_fit-1.6 {a factor of two on the input shows} -body {
     set doubled $bank_a
     dict set doubled input 0.802
-    set fit [measure::resonator_fit [synthetic $doubled $bank_b 26 2 1 2] 2 1 2 1]
+    set fit [measure::resonator_fit [synthetic $doubled $bank_b 34 2 1 2] {*}$r1]
     list [recovered $fit A $bank_a] [format %.4f [dict get $fit A input]]
-} -result {{1 0 1 1 1 1 1} 0.8020}
+} -result {{1 0 1 1 1 1 1 1} 0.8020}
 
 test resonator_fit-1.7 {a DAC of the wrong sign shows} -body {
     set flipped $bank_b
     dict set flipped dac 0.402
-    set fit [measure::resonator_fit [synthetic $bank_a $flipped 26 2 1 2] 2 1 2 1]
+    set fit [measure::resonator_fit [synthetic $bank_a $flipped 34 2 1 2] {*}$r1]
     list [recovered $fit A $bank_a] [recovered $fit B $bank_b] [format %.4f [dict get $fit B dac]]
-} -result {{1 1 1 1 1 1 1} {1 1 1 0 1 1 1} 0.4020}
+} -result [list $all {1 1 1 0 1 1 1 1} 0.4020]
 
-test resonator_fit-1.8 {exchange states swapped in the data give swapped feedback} -body {
-    set records [synthetic $bank_a $bank_b 26 2 1 2]
+test resonator_fit-1.8 {exchange states swapped in the data swap feedback and offsets} -body {
+    set records [synthetic $bank_a $bank_b 34 2 1 2]
     set swapped [lmap record $records {lreplace $record 4 4 [expr {1 - [lindex $record 4]}]}]
-    set fit [measure::resonator_fit $swapped 2 1 2 1]
-    lmap value [dict get $fit A feedback] {format %.4f $value}
-} -result {0.9970 1.0040}
+    set fit [measure::resonator_fit $swapped {*}$r1]
+    list [lmap value [dict get $fit A feedback] {format %.4f $value}] \
+        [lmap value [dict get $fit A offset] {format %.2e $value}] \
+        [lmap value [dict get $fit B offset] {format %.2e $value}]
+} -result {{0.9970 1.0040} {-1.50e-04 2.00e-04} {5.00e-05 -3.00e-04}}
 
 test resonator_fit-1.9 {an input delay one period off leaves a residual} -body {
-    set fit [measure::resonator_fit [synthetic $bank_a $bank_b 26 2 1 2] 1 1 2 1]
+    set fit [measure::resonator_fit [synthetic $bank_a $bank_b 34 2 1 2] 1 1 2 1]
     list [expr {[dict get $fit A residual] > 1e-4}] [expr {[dict get $fit B residual] > 1e-4}]
 } -result {1 1}
 
 test resonator_fit-1.10 {without a slope term the slope reads zero} -body {
-    set fit [measure::resonator_fit [synthetic $flat_a $flat_b 26 2 1 2] 2 1 2 0]
+    set fit [measure::resonator_fit [synthetic $flat_a $flat_b 34 2 1 2] 2 1 2 0]
     list [dict get $fit A slope] [dict get $fit A equations]
-} -result {0.0 12}
+} -result {0.0 16}
+
+test resonator_fit-1.11 {a factor of two on one state's offset shows in that state only} -body {
+    set result {}
+    foreach state {0 1} {
+        set offsets [dict get $bank_b offset]
+        lset offsets $state [expr {2.0 * [lindex $offsets $state]}]
+        set doubled [dict replace $bank_b offset $offsets]
+        set fit [measure::resonator_fit [synthetic $bank_a $doubled 34 2 1 2] {*}$r1]
+        lappend result [recovered $fit B $bank_b]
+    }
+    set result
+} -result {{1 1 1 1 0 1 1 1} {1 1 1 1 1 0 1 1}}
+
+test resonator_fit-1.12 {an offset of the wrong sign shows, and the pole stays exact} -body {
+    set flipped $bank_a
+    dict set flipped offset {-2.0e-4 -1.5e-4}
+    set fit [measure::resonator_fit [synthetic $flipped $bank_b 34 2 1 2] {*}$r1]
+    list [recovered $fit A $bank_a] [lmap value [dict get $fit A offset] {format %.2e $value}]
+} -result {{1 1 1 1 0 1 1 1} {-2.00e-04 -1.50e-04}}
+
+test resonator_fit-1.13 {offsets that differ by state leave the feedback exact} -body {
+    set split $bank_a
+    dict set split offset {4.0e-3 -4.0e-3}
+    set fit [measure::resonator_fit [synthetic $split $bank_b 34 2 1 2] {*}$r1]
+    list [recovered $fit A $split] [expr {[dict get $fit A residual] < 1e-12}]
+} -result [list $all 1]
 
 test resonator_fit-2.1 {a record with a missing field} -body {
-    set records [synthetic $bank_a $bank_b 26 2 1 2]
+    set records [synthetic $bank_a $bank_b 34 2 1 2]
     lset records 7 [lrange [lindex $records 7] 0 3]
-    measure::resonator_fit $records 2 1 2 1
+    measure::resonator_fit $records {*}$r1
 } -returnCodes error -match glob -result {*period 7 holds 4 fields, not 5}
 
 test resonator_fit-2.2 {a garbled number} -body {
-    set records [synthetic $bank_a $bank_b 26 2 1 2]
+    set records [synthetic $bank_a $bank_b 34 2 1 2]
     lset records 9 1 0.1O3
-    measure::resonator_fit $records 2 1 2 1
+    measure::resonator_fit $records {*}$r1
 } -returnCodes error -match glob -result {*period 9: '0.1O3' is not a number}
 
 test resonator_fit-2.3 {an exchange state other than 0 or 1} -body {
-    set records [synthetic $bank_a $bank_b 26 2 1 2]
+    set records [synthetic $bank_a $bank_b 34 2 1 2]
     lset records 4 4 2
-    measure::resonator_fit $records 2 1 2 1
+    measure::resonator_fit $records {*}$r1
 } -returnCodes error -match glob -result {*exchange state 2 is not 0 or 1}
 
-test resonator_fit-2.4 {too few periods for the unknowns} -body {
-    measure::resonator_fit [synthetic $bank_a $bank_b 16 2 1 2] 2 1 2 1
-} -returnCodes error -match glob -result {*bank A has 7 equations for 7 unknowns}
+test resonator_fit-2.4 {R1 with one equation short in bank A} -body {
+    measure::resonator_fit [synthetic $bank_a $bank_b 32 2 1 2] {*}$r1
+} -returnCodes error -match glob -result {*bank A has 15 equations for 8 unknowns, needs 16}
 
-test resonator_fit-2.5 {an input that never moves cannot be told from the offset} -body {
-    set records [synthetic $bank_a $bank_b 26 2 1 2]
-    for {set n 0} {$n < 26} {incr n} {
+test resonator_fit-2.5 {an input that never moves cannot be told from the offsets} -body {
+    set records [synthetic $bank_a $bank_b 34 2 1 2]
+    for {set n 0} {$n < 34} {incr n} {
         lset records $n 1 0.1
     }
-    measure::resonator_fit $records 2 1 2 1
+    measure::resonator_fit $records {*}$r1
 } -returnCodes error -match glob -result {*bank A:*depends on the columns before it}
 
 test resonator_fit-2.6 {equations that would reach before period 0} -body {
-    measure::resonator_fit [synthetic $bank_a $bank_b 26 2 1 2] 3 1 2 1
+    measure::resonator_fit [synthetic $bank_a $bank_b 34 2 1 2] 3 1 2 1
 } -returnCodes error -match glob -result {*equations cannot start at period 2}
 
 test resonator_fit-2.7 {a slope flag other than 0 or 1} -body {
-    measure::resonator_fit [synthetic $bank_a $bank_b 26 2 1 2] 2 1 2 yes
+    measure::resonator_fit [synthetic $bank_a $bank_b 34 2 1 2] 2 1 2 yes
 } -returnCodes error -match glob -result {*slope must be 0 or 1*}
 
 test resonator_fit-2.8 {a slope term with slopes that are all zero} -body {
-    set records [synthetic $flat_a $flat_b 26 2 1 2]
+    set records [synthetic $flat_a $flat_b 34 2 1 2]
     set records [lmap record $records {lreplace $record 2 2 0.0}]
-    measure::resonator_fit $records 2 1 2 1
+    measure::resonator_fit $records {*}$r1
 } -returnCodes error -match glob -result {*bank A:*column 4 is zero}
 
 test resonator_fit-2.9 {a delay that is not a positive integer} -body {
-    measure::resonator_fit [synthetic $bank_a $bank_b 26 2 1 2] 2 one 2 1
+    measure::resonator_fit [synthetic $bank_a $bank_b 34 2 1 2] 2 one 2 1
 } -returnCodes error -match glob -result {*bit_delay must be a positive integer*}
 
 test resonator_fit-2.10 {no records} -body {
-    measure::resonator_fit {} 2 1 2 1
-} -returnCodes error -match glob -result {*bank A has 0 equations for 7 unknowns}
+    measure::resonator_fit {} {*}$r1
+} -returnCodes error -match glob -result {*bank A has 0 equations for 8 unknowns, needs 16}
+
+test resonator_fit-2.11 {R2 with one equation short in bank B} -body {
+    measure::resonator_fit [synthetic $flat_a $flat_b 29 1 2 2] {*}$r2
+} -returnCodes error -match glob -result {*bank B has 13 equations for 7 unknowns, needs 14}
+
+test resonator_fit-2.12 {too few equations in one exchange state of bank A} -body {
+    set records [restate [synthetic $bank_a $bank_b 40 2 1 2] 0 1 {4 8 12}]
+    measure::resonator_fit $records {*}$r1
+} -returnCodes error -match glob -result {*bank A has 3 equations in exchange state 0, needs 4}
+
+test resonator_fit-2.13 {too few equations in one exchange state of bank B} -body {
+    set records [restate [synthetic $bank_a $bank_b 40 2 1 2] 1 0 {3 7 11}]
+    measure::resonator_fit $records {*}$r1
+} -returnCodes error -match glob -result {*bank B has 3 equations in exchange state 1, needs 4}
 
 # ----------------------------------------------------------------------------
 # largest_magnitude
