@@ -42,7 +42,7 @@ set c2 [expr {$cs2 / $cf2}]
 
 set period   12.5e-9
 set edge     50e-12
-set periods  18
+set periods  34
 set first    2
 
 # Period n starts at start + n * period. The offsets are the settle bench's,
@@ -529,18 +529,23 @@ if {[catch {
 # ----------------------------------------------------------------------------
 
 # R1 adds its input and subtracts its DAC, and R2 the other way round
-set residuals {}
 foreach resonator {r1 r2} sign {1 -1} {
     set errors($resonator) {}
+    set residuals($resonator) {}
+    set deviations($resonator) {}
+    set equations($resonator) {}
     foreach bank {A B} {
         set coefficients [dict get $fit($resonator) $bank]
-        lappend residuals [dict get $coefficients residual]
-        foreach a [dict get $coefficients feedback] state {0 1} {
+        lappend residuals($resonator) [dict get $coefficients residual]
+        lappend deviations($resonator) [dict get $coefficients rms]
+        lappend equations($resonator) [dict get $coefficients equations]
+        foreach a [dict get $coefficients feedback] c [dict get $coefficients offset] state {0 1} {
             if {[catch {measure::pole_error_pct $a} error]} {
                 fail "$resonator bank $bank: $error"
             }
             lappend errors($resonator) $error
             set radius($resonator,$bank$state) [expr {sqrt($a)}]
+            set offset($resonator,$bank$state) $c
         }
         set gain($resonator,$bank)     [expr {$sign * [dict get $coefficients input]}]
         set dac($resonator,$bank)      [expr {-$sign * [dict get $coefficients dac]}]
@@ -568,7 +573,10 @@ if {[catch {
     set ratio_error [measure::largest_magnitude $ratio_errors]
     set image [measure::image_dbc $gain(r1,A) $dac(r1,A) $gain(r1,B) $dac(r1,B) \
         [expr {$sampling(A) - $sampling(B)}] $frequency 22.0]
-    set residual [measure::largest_magnitude $residuals]
+    foreach resonator {r1 r2} {
+        set residual($resonator)  [measure::largest_magnitude $residuals($resonator)]
+        set deviation($resonator) [measure::largest_magnitude $deviations($resonator)]
+    }
 } message]} {
     fail $message
 }
@@ -610,7 +618,16 @@ foreach resonator {r1 r2} {
 }
 puts "r1_skew_ps = [format %.3f [expr {1e12 * ($sampling(A) - $sampling(B))}]]"
 puts "image_dbc = [format %.2f $image]"
-puts "fit_residual_uv = [format %.1f [expr {1e6 * $residual}]]"
+foreach resonator {r1 r2} {
+    foreach key {A0 A1 B0 B1} {
+        puts "${resonator}_offset_mv_[string tolower $key] = [format %.3f [expr {1e3 * $offset($resonator,$key)}]]"
+    }
+}
+foreach resonator {r1 r2} {
+    puts "${resonator}_residual_mv = [format %.3f [expr {1e3 * $residual($resonator)}]]"
+    puts "${resonator}_rms_mv = [format %.3f [expr {1e3 * $deviation($resonator)}]]"
+    puts "${resonator}_equations = [tcl::mathfunc::min {*}$equations($resonator)]"
+}
 puts "psp_devices = $devices"
 puts "iterations = $iterations"
 puts "psp_evals = [format %.0f [expr {double($devices) * $iterations}]]"
