@@ -574,7 +574,8 @@ proc measure::least_squares {rows values} {
 #
 # Returns a dictionary with keys A and B, each holding feedback (a at
 # states 0 and 1), previous, input, slope, dac, offset (at states 0 and 1),
-# residual (the largest in magnitude), rms and equations.
+# residual (the largest in magnitude), rms (of the residuals over the
+# degrees of freedom) and equations.
 proc measure::resonator_fit {records input_delay bit_delay first slope} {
     variable number
 
@@ -616,6 +617,7 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
                 continue
             }
             lassign [lindex $records $n] y - - - state
+            set state    [expr {$state == 1 ? 1 : 0}]
             set before   [lindex $records [expr {$n - 2}] 0]
             set previous [lindex $records [expr {$n - 1}] 0]
             lassign [lindex $records [expr {$n - $input_delay}]] - input rate

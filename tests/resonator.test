@@ -286,6 +286,13 @@ test resonator_fit-1.13 {offsets that differ by state leave the feedback exact} 
     list [recovered $fit A $split] [expr {[dict get $fit A residual] < 1e-12}]
 } -result [list $all 1]
 
+test resonator_fit-1.14 {exchange states written as reals} -body {
+    set records [synthetic $bank_a $bank_b 34 2 1 2]
+    set reals [lmap record $records {lreplace $record 4 4 [format %.1f [lindex $record 4]]}]
+    set fit [measure::resonator_fit $reals {*}$r1]
+    list [recovered $fit A $bank_a] [recovered $fit B $bank_b]
+} -result [list $all $all]
+
 test resonator_fit-2.1 {a record with a missing field} -body {
     set records [synthetic $bank_a $bank_b 34 2 1 2]
     lset records 7 [lrange [lindex $records 7] 0 3]
