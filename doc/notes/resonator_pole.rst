@@ -9,15 +9,16 @@ Pole and Image of the Resonators
 1. Bench
 ========
 
-The resonator bench runs R1 and R2 together for 18 periods from a preset
+The resonator bench runs R1 and R2 together for 34 periods from a preset
 state, with R2's input taken from R1's output, the phases, windows and
 exchange lines of the settle bench through 50 ohm, and a random bit
 sequence of its own for each resonator. It fits each bank's held outputs
-to the loop equations with one coefficient per exchange state, and prints
-each resonator's pole radius error, the input and DAC gains of each bank,
-R2's y1 coefficient against its DAC coefficient, the bank-to-bank gain
-mismatch and sampling skew, and the image that they give at fs/4 - 1 MHz.
-A run costs about 3 million PSP evaluations (33 s at typ).
+to the loop equations with a feedback coefficient and an offset per
+exchange state (section 7), and prints each resonator's pole radius error,
+the input and DAC gains of each bank, R2's y1 coefficient against its DAC
+coefficient, the bank-to-bank gain mismatch and sampling skew, the image
+that they give at fs/4 - 1 MHz, the offsets and the fit's residuals. A run
+costs about 6.2 million PSP evaluations (65 s at typ on the schematics).
 
 2. Failure
 ==========
@@ -140,9 +141,8 @@ schematics, and the same gain came whether the summing side opened 30 ps
 or 0.2 ns ahead. On the schematic without mismatch the image rose from
 -78.9 to about -61 dBc, because R1's bank A input gain rose by 0.3 %
 against bank B (input mismatch 0.07 to 0.19 %). The two banks are drawn
-alike in the schematic, so that difference most likely comes from the bench's
-sequence and its fit of 8 equations to 7 unknowns a bank. It was not
-traced further.
+alike in the schematic. The difference came from the fit of 8 equations
+to 7 unknowns a bank (section 7).
 
 6. Other Rows
 =============
@@ -190,28 +190,120 @@ Headroom (V)                    not run        0.348
 Power (mW)                      not run        5.534
 ==============================  =============  =============
 
-7. Status
+7. Fit
+======
+
+Each bank is fitted to the equation below, in which s is the exchange state
+of the transfer, x the resonator's input (u for R1, y1 for R2) and d the
+DAC level. The slope term r, the input's slope at the sampling instant, is
+fitted for R1 only, and it gives each bank's sampling time.
+
+::
+
+    y[n] = -a(s) y[n-2] + p y[n-1] + g x[n-k] + g t r[n-k] + c d[n-j] + o(s)
+
+R1 uses k = 2 and j = 1, and R2 uses k = 1 and j = 2. The pole of each
+state remains the square root of a(s). The offset o(s) is fitted per state
+because the charge that a bank's switches inject depends on its exchange
+state, and one offset for both states would show that difference as a pole
+error. A bank therefore has 8 unknowns in R1 and 7 in R2. The fit fails
+unless a bank holds at least twice as many equations as unknowns and each
+of its exchange states at least 4, so that a term that the model lacks
+shows in the residual instead of in the coefficients.
+
+With 18 periods a bank had 8 equations, as many as R1's unknowns. The bench
+now runs 34 periods, which gives 16 equations a bank. It prints the offsets
+per bank and state in mV (``r1_offset_mv_a0`` to ``r2_offset_mv_b1``), and
+for each resonator the largest residual of its two banks
+(``r1_residual_mv``), the residual's rms over the degrees of freedom
+(``r1_rms_mv``) and the least equation count of a bank (``r1_equations``).
+
+The held outputs of the 8 extracted runs at typ were fitted again with the
+first 18, 26 or 34 periods, with one offset for both states or one per
+state. The table gives the ranges (resonator bench, typ, ota and bank1
+extracted, 8 samples, 34 periods). The first 18 periods are the stimulus
+of the former bench, because the sequence is drawn period by period from
+the same seed.
+
+=======  ===========  ===============  ===============  ===================
+Periods  Offsets      R1 pole (%)      R2 pole (%)      Residual R1, R2
+                                                        (mV)
+=======  ===========  ===============  ===============  ===================
+18       one          0.48 to 1.13     0.14 to 0.67     0.26, 0.64
+26       one          0.12 to 0.18     0.10 to 0.17     0.37, 0.66
+26       per state    0.13 to 0.15     0.08 to 0.13     0.25, 0.56
+34       one          0.12 to 0.18     0.12 to 0.18     0.32, 0.70
+34       per state    0.11 to 0.12     0.10 to 0.17     0.26, 0.56
+=======  ===========  ===============  ===============  ===================
+
+The former pole errors therefore came from the near-square fit, which
+mapped the residual of the model into the feedback coefficients. The offsets
+of the two states of a bank differ by 0.6 mV at most in the 32 extracted
+runs, and fitting them apart narrows R1's spread. The offsets themselves
+reach 20 mV with mismatch.
+
+The residual of R2 has a pattern that repeats from run to run. A term in
+y1[n-3] of -0.0008 to -0.0038 (+0.0016 on the schematic) reduces the
+largest residual of R2's bank B at typ from 0.56 to 0.10 mV, and moves its
+pole by less than 0.04 %. It is the term of a residue of the previous
+sample on Cs2, and it is not fitted, to keep the equation count. At
+slow_cold R1's residual grows to 0.85 mV, and no single further term
+explains it.
+
+The figures before and after the change are listed below. Every column is
+a resonator bench run at typ, on the schematics without mismatch or with
+ota and bank1 extracted and 8 mismatch samples. The extracted run with 18
+periods is that of attempt 5 (section 5), and the other three were made on
+the present cells.
+
+=========================  ================  ================  ================  ==============
+Figure                     Schematic,        Schematic,        Extracted,        Extracted,
+                           18 periods        34 periods        18 periods        34 periods
+=========================  ================  ================  ================  ==============
+R1 pole (%)                0.090             0.086             0.35 to 0.99      0.11 to 0.12
+R2 pole (%)                0.450             0.118             0.16 to 0.66      0.10 to 0.17
+Image (dBc)                -61.8             -72.8             -54.4 to -44.2    -63.5 to -61.1
+R1 input mismatch (%)      0.184             0.035             not kept          0.03 to 0.62
+R1 offsets (mV)            one offset        -0.04 to 0.02     one offset        -17.3 to 7.2
+R2 offsets (mV)            one offset        -0.08 to 0.10     one offset        -11.8 to 8.4
+Residual R1, R2 (mV)       0.25 (largest)    0.06, 0.24        not kept          0.26, 0.56
+Equations a bank           8                 16                8                 16
+PSP evaluations            3.39 million      6.31 million      about 3 million   6.2 million
+CPU time (s)               45                65                about 33          83 to 102
+=========================  ================  ================  ================  ==============
+
+The CPU times were taken with other simulations on the machine, and the
+extracted runs three at a time. The bench is about twice its former cost.
+The equation count is set by R1's 8 unknowns, because a bank is used every
+other period. 26 periods would cost about 4.9 million evaluations and give
+12 equations a bank.
+
+8. Status
 =========
 
-The change is kept as attempt 5. On the schematics both poles now meet
-the 0.5 % row with mismatch. The table below gives the rows with ota and
-bank1 extracted and 8 mismatch samples at every corner, after the change
-(resonator bench, extracted layout). Before it the same 32 runs gave
-0.61 to 1.39 %, 0.53 to 1.27 % and -60.4 to -38.9 dBc.
+The bottom-plate order of attempt 5 and the fit of section 7 are kept. The
+table below gives the rows with ota and bank1 extracted and 8 mismatch
+samples at every corner, with the fit of section 7 (resonator bench, 34
+periods, extracted layout). With the former fit the same corners gave 0.32
+to 1.27 %, 0.15 to 1.23 % and -58.6 to -38.3 dBc.
 
-=========  ===============  ===============  =================
-Corner     R1 pole (%)      R2 pole (%)      Image (dBc)
-=========  ===============  ===============  =================
-typ        0.35 to 0.99     0.16 to 0.66     -54.4 to -44.2
-slow_cold  0.81 to 1.27     0.15 to 1.23     -41.8 to -38.3
-slow_hot   0.50 to 0.98     0.57 to 1.11     -47.9 to -42.8
-fast_hot   0.32 to 1.19     0.26 to 0.43     -58.6 to -43.2
-=========  ===============  ===============  =================
+=========  ===============  ===============  =================  ===================
+Corner     R1 pole (%)      R2 pole (%)      Image (dBc)        Residual R1, R2
+                                                                (mV)
+=========  ===============  ===============  =================  ===================
+typ        0.11 to 0.12     0.10 to 0.17     -63.5 to -61.1     0.26, 0.56
+slow_cold  0.10 to 0.15     0.11 to 0.15     -50.5 to -49.0     0.85, 0.78
+slow_hot   0.06 to 0.08     0.12 to 0.14     -62.2 to -58.5     0.37, 0.31
+fast_hot   0.10 to 0.11     0.18 to 0.20     -65.8 to -62.6     0.28, 0.41
+=========  ===============  ===============  =================  ===================
 
-All three rows are still missed. R1's bank A differs between its exchange
-states in every corner (radius 0.996 to 0.997 straight, 1.003 to 1.013
-exchanged), and the exchanged state spreads with the mismatch samples. The
-image is set by R1's bank-to-bank input gain mismatch (0.76 to 3.41 %
-extracted against 0.11 to 0.44 % on the schematics at typ), which the
-bottom-plate order does not change. Both point to bank1's layout and to
-switch mismatch, which are the next to be examined.
+Both pole rows are met at every corner. The image row is missed at
+slow_cold in all 8 samples and at slow_hot in 5. It is set by R1's input
+gain against its DAC gain, bank by bank, and not by the pole. The ratio of
+the two is below 1 by 0.69 to 0.83 % in bank B at slow_cold and by 0.10 to
+0.20 % in bank A, so the banks differ by 0.55 to 0.69 %. At slow_hot the
+difference is 0.12 to 0.22 %, at typ 0.10 to 0.15 % and at fast_hot 0.07
+to 0.11 %, against 0.04 % on the schematic at typ without mismatch. It
+hardly changes with the mismatch samples, so it is systematic, and it
+points to bank B of bank1's layout. Bank B also samples 5 to 8 ps ahead of
+bank A at slow_cold, which alone would give -70 to -66 dBc.
