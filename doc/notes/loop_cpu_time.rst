@@ -47,9 +47,13 @@ loop bench's DOUT of the clean-clone sign-off run with ota and bank1
 extracted, the tone over 256 clocks started after 16, 24, 32, 48 or 64
 settling clocks moved by at most 0.003 dB at each of the four corners. A
 run with 32 settling clocks, however, cost 595.7 iterations a clock at
-slow_cold against 577.2, because the power-up from the supply ramp weighs
-more in a shorter run, which gave 408,031 evaluations a clock with the
-clock generator's delayed lines (685 devices). The loop keeps 64.
+slow_cold, against 577.2 for the 64-clock run of the earlier core, which
+gave 408,031 evaluations a clock with the clock generator's delayed lines
+(685 devices). Starting the bias lines at the bias cell's own operating
+point (uic with initial conditions, supply up from the start) gave 597.3
+iterations a clock in the same run, so the bias lines' power-up is not
+what costs, and the difference was not traced further. The loop keeps 64
+settling clocks and the supply ramp.
 
 The clock generator and start-up benches moved to the loop's options
 (trapezoidal rule, xmu = 0.4, trtol = 10), which halved their run times at

@@ -275,8 +275,11 @@ CPU time (s)               45                65                about 33         
 The CPU times were taken with other simulations on the machine, and the
 extracted runs three at a time. The bench is about twice its former cost.
 The equation count is set by R1's 8 unknowns, because a bank is used every
-other period. 26 periods would cost about 4.9 million evaluations and give
-12 equations a bank.
+other period. A bench of 26 periods (4.9 million evaluations, 12
+equations a bank, with the fit accepting half again as many equations as
+unknowns) gave R1 0.48 to 0.53 % and an image of -44.3 to -43.3 dBc at
+slow_cold (extracted, 8 samples), against 0.10 to 0.15 % and -50.5 to
+-49.0 dBc with 34 periods, so the bench keeps 34.
 
 8. Status
 =========
