@@ -134,7 +134,7 @@ bc3 xa2.xota.ctrl 0 i={gi}*fade()*v(xa2.xota.ctrl)
 bc4 xb2.xota.ctrl 0 i={gi}*fade()*(v(xb2.xota.ctrl)-v(vdd))
 
 * Millivolts of common mode need no more than the loop bench's tolerance
-.options reltol=1e-3 trtol=10 method=trap xmu=0.4
+.options reltol=1e-3
 
 .csparam tp = {tp}
 .csparam vcm_v = {vcm_v}

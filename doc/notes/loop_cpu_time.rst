@@ -55,13 +55,13 @@ iterations a clock in the same run, so the bias lines' power-up is not
 what costs, and the difference was not traced further. The loop keeps 64
 settling clocks and the supply ramp.
 
-The clock generator and start-up benches moved to the loop's options
-(trapezoidal rule, xmu = 0.4, trtol = 10), which halved their run times at
-slow_cold (285 to 149 s and 508 to 314 s). The clock generator's gap,
-early lead and window gap moved by 0.7, 1.8 and 5.3 ps and its phase order
-stayed at 0. The start-up bench's worst common-mode error moved from 0.33
-to 0.42 mV against its 5 mV row. The start-up deck runs without KLU,
-because its operating point did not converge with it.
+The clock generator bench moved to the loop's options (trapezoidal rule,
+xmu = 0.4, trtol = 10), which halved its run time at slow_cold (285 to
+149 s). Its gap, early lead and window gap moved by 0.7, 1.8 and 5.3 ps,
+and its phase order stayed at 0. The start-up bench ran 40 % faster with
+the same options at slow_cold, but at the crossed corner fs_high_cold its
+operating point then failed ("timestep too small" in the transient
+operating point, which gear had passed), so it keeps the default rule.
 
 4. Cost
 =======
