@@ -22,7 +22,7 @@ dict with environment {}
 
 set period     12.5e-9
 set reset      2
-set settle     64
+set settle     32
 set record     256
 set amplitude  0.5
 set full_scale 0.4

@@ -42,18 +42,24 @@ small", and a smooth clock source without breakpoints stopped the same way;
 both failed at the bias input, which now has its own decoupling (design
 note on the bias input).
 
-Shortening the loop's 64 settling clocks was tried and rejected. In the
-loop bench's DOUT of the clean-clone sign-off run with ota and bank1
-extracted, the tone over 256 clocks started after 16, 24, 32, 48 or 64
-settling clocks moved by at most 0.003 dB at each of the four corners. A
-run with 32 settling clocks, however, cost 595.7 iterations a clock at
-slow_cold, against 577.2 for the 64-clock run of the earlier core, which
-gave 408,031 evaluations a clock with the clock generator's delayed lines
-(685 devices). Starting the bias lines at the bias cell's own operating
-point (uic with initial conditions, supply up from the start) gave 597.3
-iterations a clock in the same run, so the bias lines' power-up is not
-what costs, and the difference was not traced further. The loop keeps 64
-settling clocks and the supply ramp.
+The loop now settles for 32 clocks before the 256 that it records, where
+it had 64. In the loop bench's DOUT of the clean-clone sign-off run with
+ota and bank1 extracted, the tone over 256 clocks started after 16, 24,
+32, 48 or 64 settling clocks moved by at most 0.003 dB at each of the four
+corners. The cost a clock does not depend on the settling clocks: at
+slow_cold with the clock generator's delayed lines (685 devices), 64 and
+32 settling clocks gave 595.6 and 595.7 iterations a clock (407,994 and
+408,031 evaluations). Starting the bias lines at the bias cell's own
+operating point (uic with initial conditions, supply up from the start)
+gave 597.3, so the bias lines' power-up is not what costs either.
+
+The cost is over the project's 400,000 at slow_cold, where the earlier
+core took 577.2 iterations a clock with 669 devices (386,129). The eight
+inverters of the delayed lines add 2.4 % of devices, and the iterations a
+clock rose by 3.2 % at slow_cold between the two runs, which also differ
+in the drawn OTA's wiring and the VBNC decoupling (design note on settling
+of the drawn first resonator). At typ the iterations stayed at 551.5
+against 549.5. Which change raised them at slow_cold was not traced.
 
 The clock generator bench moved to the loop's options (trapezoidal rule,
 xmu = 0.4, trtol = 10), which halved its run time at slow_cold (285 to

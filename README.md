@@ -60,10 +60,11 @@ is not built.
 | resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 1.27 % | typ | R1 extracted | not met |
 | resonator_image (project, 8 samples) | at most -60 dBc | -38.9 dBc | slow_cold | R1 extracted | not met |
 
-The one phase-order error is a period at slow_cold in which neither DAC
-line had risen by the middle of P1, which points to a comparator that had
-not decided; the comparator's input was not examined, and every check on
-the clock generator's own edges passed.
+The phase-order row counts the clock generator's sequence and the DAC
+lines in the eight periods after reset, with RST_N held for the core's
+start-up time (section 4). Released earlier, the comparator is still slow
+at slow_cold, because its input common mode has not yet reached VCM
+(design note on the core's start-up time).
 
 The drawn cells have configurations of their own, each with one row on that
 cell alone (`signoff run signoff/bank1.toml` and `signoff/ota.toml`, both
@@ -72,17 +73,20 @@ deck, an LVS match, capacitance-only extraction, bank1's A/B ratio
 difference under a 1 % capacitance gradient at 138 ppm against 200 ppm, and
 ota's phase margin as R1's integrator at 77.1 deg at worst (both extracted
 layout). The planted broken common-centroid order in bank1 is caught by its
-row. The planted bias slip in ota cannot be shown on the settling row while
-that row fails without it, and stands in `signoff/pending`.
+row, and the planted bias slip in ota by the settling row of the whole
+circuit.
 
 The noise figure is an estimate from .noise of R1's OTA in its transfer
 configuration plus kT/C of Cs1, because ngspice has no periodic noise
-analysis. On the schematics the resized OTA met the settling and phase
-margin rows at the four corners and the noise row at slow_cold, where
-that bench alone was run. With the cells drawn, R1
-overshoots by about 8 % and rings after its largest step, which the
-design notes on settling of the drawn first resonator and on pole and
-image of the resonators describe.
+analysis. With the cells first drawn, R1 overshot by about 8 % and rang
+after its largest step. The causes were couplings in the OTA's wiring (the
+boosters' reference beside the folding nodes, long lanes on the folding
+and booster nodes, and a phase line beside VBNC), described in the design
+note on settling of the drawn first resonator. The resonator bench fits
+each bank with an offset per exchange state over 34 periods. Its image row
+is still missed at slow_cold and slow_hot, where R1's two banks differ in
+input gain against DAC gain (design note on pole and image of the
+resonators).
 
 The crossed corners of the specification's ranges are run outside CI by
 `make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-20,
