@@ -76,11 +76,11 @@ C {lab_pin.sym} 200 360 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 200 420 0 0 {name=l8 lab=VSS}
 T {estimate, matched to OUTP} 350 370 0 0 0.25 0.25 {}
 T {bank A capacitors} 1200 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cs2pa model=cap_cmim w=14.38u l=14.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cs2pa model=cap_cmim w=14.29u l=14.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=csp_ta}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=csp_ba}
-T {Cs2 0.3125 pF, Cs2/Cd2 = Cf1/Cs1} 1350 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 130 0 0 {name=Cs2na model=cap_cmim w=14.38u l=14.38u m=1 spiceprefix=X}
+T {Cs2 0.309 pF, 1.2 % under Cd2 Cf1/Cs1, because bank1's drawn plates add about 2 % to its k1} 1350 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 130 0 0 {name=Cs2na model=cap_cmim w=14.29u l=14.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 100 0 0 {name=l11 lab=csn_ta}
 C {lab_pin.sym} 1200 160 0 0 {name=l12 lab=csn_ba}
 C {sg13g2_pr/cap_cmim.sym} 1200 260 0 0 {name=Cd2pa model=cap_cmim w=9.08u l=9.08u m=1 spiceprefix=X}
@@ -303,11 +303,11 @@ C {lab_pin.sym} 4180 1430 0 0 {name=l170 lab=WXA}
 C {lab_pin.sym} 4220 1460 0 1 {name=l171 lab=SUMN}
 C {lab_pin.sym} 4220 1430 0 1 {name=l172 lab=VSS}
 T {bank B capacitors} 5200 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 5200 0 0 0 {name=Cs2pb model=cap_cmim w=14.38u l=14.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5200 0 0 0 {name=Cs2pb model=cap_cmim w=14.29u l=14.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 5200 -30 0 0 {name=l173 lab=csp_tb}
 C {lab_pin.sym} 5200 30 0 0 {name=l174 lab=csp_bb}
-T {Cs2 0.3125 pF, Cs2/Cd2 = Cf1/Cs1} 5350 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 5200 130 0 0 {name=Cs2nb model=cap_cmim w=14.38u l=14.38u m=1 spiceprefix=X}
+T {Cs2 0.309 pF, 1.2 % under Cd2 Cf1/Cs1, because bank1's drawn plates add about 2 % to its k1} 5350 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 5200 130 0 0 {name=Cs2nb model=cap_cmim w=14.29u l=14.29u m=1 spiceprefix=X}
 C {lab_pin.sym} 5200 100 0 0 {name=l175 lab=csn_tb}
 C {lab_pin.sym} 5200 160 0 0 {name=l176 lab=csn_bb}
 C {sg13g2_pr/cap_cmim.sym} 5200 260 0 0 {name=Cd2pb model=cap_cmim w=9.08u l=9.08u m=1 spiceprefix=X}
