@@ -90,10 +90,11 @@ resonators).
 
 The crossed corners of the specification's ranges are run outside CI by
 `make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-20,
-R1 extracted). R1's settling misses at the three hot corners at 1.14 V,
-one phase-order error appears at ss_high_cold, and the stability bench
-found no common-mode crossover at fs_high_cold; every other block row is
-met there.
+R1 extracted, before Cs2 of bank2 was resized). R1's settling misses at
+ss_high_cold and ss_low_hot_bcs (0.120 and 0.144 %), R2's coefficient ratio
+at ff_low_hot and ss_low_hot_bcs (2.03 and 2.02 %, since resized), and the
+stability bench finds no crossover at fs_high_cold and ff_high_cold_wcs.
+Every other block row is met there.
 
 ## 3. Set-up and use
 
