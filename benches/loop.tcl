@@ -59,7 +59,7 @@ puts $deck "* IFDSM loop bench, fs/4 tone at -6 dBFS
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 .include [file join $root spice ifdsm_core.spice]
-.options reltol=1e-3 trtol=10 method=trap xmu=0.4 klu
+.options reltol=1e-3 trtol=10 method=trap xmu=0.4 klu rshunt=1e12
 
 * supply, bias and references
 * The bias pin carries 2 pF, as a pad and its wiring would. Without it the

@@ -88,7 +88,7 @@ abridge_out [tone_d pass_d done_d]        [tone_drive pass done]             to_
 * from zero under uic. The tolerances and integration rule are those of the
 * loop bench; xtrtol keeps ngspice from cutting trtol to 1 for the
 * co-simulated logic.
-.options reltol=1e-3 trtol=10 xtrtol=10 method=trap xmu=0.4 klu
+.options reltol=1e-3 trtol=10 xtrtol=10 method=trap xmu=0.4 klu rshunt=1e12
 
 .control
 save v(pass) v(test_en) v(done) v(dout) v(clk)

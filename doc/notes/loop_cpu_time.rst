@@ -59,7 +59,12 @@ inverters of the delayed lines add 2.4 % of devices, and the iterations a
 clock rose by 3.2 % at slow_cold between the two runs, which also differ
 in the drawn OTA's wiring and the VBNC decoupling (design note on settling
 of the drawn first resonator). At typ the iterations stayed at 551.5
-against 549.5. Which change raised them at slow_cold was not traced.
+against 549.5. A run without the VBNC capacitor gave 596.9 iterations a
+clock at slow_cold, so the capacitor is not the cause. Whether the delayed
+lines or the OTA's wiring raised them was not traced. With the wider
+input gates of bank1 and rshunt in the loop (design notes on the sampling
+paths and on convergence of the whole-core benches), slow_cold took 602.4
+iterations a clock, 412,661 evaluations.
 
 The clock generator bench moved to the loop's options (trapezoidal rule,
 xmu = 0.4, trtol = 10), which halved its run time at slow_cold (285 to

@@ -60,3 +60,10 @@ and Ct's top-plate switch to VCMI 16 um. The sampling bench then gives
 extracted (``signoff sim signoff/ifdsm.toml sampling --corner slow_hot``,
 and the clean-clone CI run for slow_cold). The margin at slow_cold is
 under 1 ps.
+
+After the drawn OTA was rewired and the feedback capacitors' output-side
+lines were delayed, the clean-clone CI run gave 0.601 ns at slow_cold. The
+input gates are now 64 um NMOS and 128 um PMOS (eight and sixteen 8 um
+fingers), and the sampling bench gives 0.594 ns at slow_cold at worst
+(``signoff sim signoff/ifdsm.toml sampling --corner slow_cold``, bank1
+extracted). bank1 still passes its own configuration.
