@@ -23,8 +23,8 @@ a test capacitor and checks the bitstream in about 200 clocks.
 ## 2. Results
 
 The table below gives each row of the specification and of the project at
-its worst corner, from `.ci/run` on a clean clone of revision 6348517 (the
-run of 2026-12-20, 29 minutes on eight cores), with the first resonator's
+its worst corner, from `.ci/run` on a clean clone of revision b28e92e (the
+run of 2026-12-20, 37 minutes on eight cores), with the first resonator's
 OTA (ota) and banks (bank1) drawn and extracted, and every other block on
 its schematic. `signoff run signoff/ifdsm.toml` ended SIGNOFF OPEN there:
 every row that fails is listed in `signoff/pending`. The real-number model
@@ -32,33 +32,33 @@ is not built.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typ | at most 1 dB | 0.020 dB | typ | R1 extracted | met |
-| function | at most 1 dB | 0.037 dB | fast_hot | R1 extracted | met |
-| headroom_typ | at least 0.30 V | 0.355 V | typ | R1 extracted | met |
-| headroom | at least 0.30 V | 0.314 V | slow_hot | R1 extracted | met |
-| power | at most 6 mW | 5.48 mW | typ | R1 extracted | met |
-| settling (R1, R2) | at most 0.1 % | 0.240 % (R1) | slow_hot | R1 extracted | not met |
-| phase_margin (R1, R2) | at least 60 deg | 59.1 deg (R1) | slow_cold | R1 extracted | not met |
-| cm_phase_margin (R1, R2) | at least 45 deg | 98.2 deg | fast_hot | R1 extracted | met |
-| noise | at most 40 uVrms | 31.2 uVrms | fast_hot | R1 extracted | met |
+| function_typ | at most 1 dB | 0.025 dB | typ | R1 extracted | met |
+| function | at most 1 dB | 0.068 dB | slow_cold | R1 extracted | met |
+| headroom_typ | at least 0.30 V | 0.333 V | typ | R1 extracted | met |
+| headroom | at least 0.30 V | 0.314 V | slow_cold | R1 extracted | met |
+| power | at most 6 mW | 5.55 mW | typ | R1 extracted | met |
+| settling (R1, R2) | at most 0.1 % | 0.092 % (R1) | slow_cold | R1 extracted | met |
+| phase_margin (R1, R2) | at least 60 deg | 61.0 deg (R1) | slow_cold | R1 extracted | met |
+| cm_phase_margin (R1, R2) | at least 45 deg | 99.0 deg | fast_hot | R1 extracted | met |
+| noise | at most 40 uVrms | 31.8 uVrms | fast_hot | R1 extracted | met |
 | test_mode | at most 256 clocks | 207 clocks | all | R1 extracted | met |
 | sndr, pole, image, agreement | model rows | not built | | | open |
 | logic_bench, logic_reset, route, setup_slack, hold_slack | logic rows | not built | | | open |
 | comparator_delay (project) | at most 0.7 ns | 0.584 ns | slow_hot | schematic | met |
 | comparator_sign (project) | 0 | 0 | all | schematic | met |
-| phase_gap (project) | at least 0.25 ns | 0.446 ns | fast_hot | R1 extracted | met |
-| early_lead (project) | at least 0.15 ns | 0.214 ns | fast_hot | R1 extracted | met |
-| window_gap (project) | at least 0.15 ns | 0.214 ns | fast_hot | R1 extracted | met |
-| phase_order (project) | 0 | 1 | slow_cold | R1 extracted | not met |
-| r2_ratio (project) | at most 2 % | 1.96 % | fast_hot | bank1 extracted | met |
+| phase_gap (project) | at least 0.25 ns | 0.426 ns | fast_hot | R1 extracted | met |
+| early_lead (project) | at least 0.15 ns | 0.215 ns | fast_hot | R1 extracted | met |
+| window_gap (project) | at least 0.15 ns | 0.186 ns | fast_hot | R1 extracted | met |
+| phase_order (project) | 0 | 0 | all | R1 extracted | met |
+| r2_ratio (project) | at most 2 % | 0.76 % | fast_hot | bank1 extracted | met |
 | sampling_residue (project) | at most 0.1 % | 0.031 % | slow_cold | bank1 extracted | met |
-| sampling_tau (project) | at most 0.6 ns | 0.599 ns | slow_cold | bank1 extracted | met |
-| startup_cm (project) | at most 5 mV | 4.59 mV | fast_hot | R1 extracted | met |
-| loop_cost (project) | at most 400,000 | 386,129 | slow_cold | R1 extracted | met |
-| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.233 to 0.265 V | fast_hot | R1 extracted | met |
-| resonator_pole (project, 8 samples) | at most 0.5 % | 1.39 % | slow_cold | R1 extracted | not met |
-| resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 1.27 % | typ | R1 extracted | not met |
-| resonator_image (project, 8 samples) | at most -60 dBc | -38.9 dBc | slow_cold | R1 extracted | not met |
+| sampling_tau (project) | at most 0.6 ns | 0.594 ns | slow_cold | bank1 extracted | met |
+| startup_cm (project) | at most 5 mV | 3.91 mV | fast_hot | R1 extracted | met |
+| loop_cost (project) | at most 400,000 | 412,661 | slow_cold | R1 extracted | not met |
+| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.229 to 0.261 V | fast_hot | R1 extracted | met |
+| resonator_pole (project, 8 samples) | at most 0.5 % | 0.143 % | slow_cold | R1 extracted | met |
+| resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 0.199 % | fast_hot | R1 extracted | met |
+| resonator_image (project, 8 samples) | at most -60 dBc | -51.6 dBc | slow_cold | R1 extracted | not met |
 
 The phase-order row counts the clock generator's sequence and the DAC
 lines in the eight periods after reset, with RST_N held for the core's
@@ -174,17 +174,15 @@ cost.
 
 | Bench | Form | Runs | Seconds a run | PSP evaluations a clock |
 |---|---|---|---|---|
-| loop | command, 320 clocks of the whole core | 4 | 1,284 to 1,416 | 348,503 to 386,129 |
-| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | 894 to 937 | |
-| startup | deck | 4 | 297 to 348 | |
-| resonator | command, 18 periods of R1 and R2 | 32 | 28 to 40 | about 3 million a run |
-| clkgen | deck | 4 | 93 to 109 | |
-| settle | deck | 4 | 64 to 70 | |
-| sampling | deck | 4 | 31 to 68 | |
-| stability | deck | 4 | 18 to 53 | |
-| quant, ratio, noise | decks | 12 | 2 to 24 | |
+| loop | command, 290 clocks of the whole core | 4 | 1,329 to 1,445 | 353,550 to 412,661 |
+| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | about 1,000 | |
+| resonator | command, 34 periods of R1 and R2 | 32 | about 60 to 100 | about 6 million a run |
+| startup | deck | 4 | about 400 | |
+| clkgen | deck, 19 periods of start-up and 8 checked | 4 | about 150 | |
+| settle, sampling, stability, quant, ratio, noise | decks | 24 | 2 to 100 | |
 
-That run took 29 minutes on eight cores and 215 CPU-minutes in all (the three configurations, the layouts, the
-planted faults and the tests). A two-core machine therefore needs close
-to two hours, at the edge of CI's 120 minutes; the loop and testmode
-benches are about 70 % of it.
+That run took 37 minutes on eight cores and 270 CPU-minutes in all (the
+three configurations, the layouts, the planted faults and the tests). A
+two-core machine would need about 135 minutes, over CI's 120. The loop and
+test-mode benches are about half of it, and the resonator bench's 34
+periods, which its fit needs, about a sixth. This is not solved yet.
