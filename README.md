@@ -175,11 +175,12 @@ cost.
 | Bench | Form | Runs | Seconds a run | PSP evaluations a clock |
 |---|---|---|---|---|
 | loop | command, 290 clocks of the whole core | 4 | 1,329 to 1,445 | 353,550 to 412,661 |
-| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | about 1,000 | |
-| resonator | command, 34 periods of R1 and R2 | 32 | about 60 to 100 | about 6 million a run |
-| startup | deck | 4 | about 400 | |
-| clkgen | deck, 19 periods of start-up and 8 checked | 4 | about 150 | |
-| settle, sampling, stability, quant, ratio, noise | decks | 24 | 2 to 100 | |
+| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | 1,052 to 1,147 | |
+| resonator | command, 34 periods of R1 and R2 | 32 | 63 to 112 | about 6 million a run |
+| startup | deck | 4 | 468 to 520 | |
+| clkgen | deck, 19 periods of start-up and 8 checked | 4 | 130 to 138 | |
+| settle, sampling, stability | decks | 12 | 20 to 82 | |
+| quant, ratio, noise | decks | 12 | under 30 | |
 
 That run took 37 minutes on eight cores and 270 CPU-minutes in all (the
 three configurations, the layouts, the planted faults and the tests). A
