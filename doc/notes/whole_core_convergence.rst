@@ -19,12 +19,11 @@ rewiring and the delayed output-side lines before that CI run.
 2. Cause
 ========
 
-The banks' capacitor plates float between their phases, and the clock
-generator's latches hold their state on gates only. Their nodes have no
-conductance to any fixed level while they float, so the Newton matrix is
-close to singular there, and a small change of the circuit moves where a
-step fails. The failures are numerical, and no node of the circuit was
-seen out of its range before the stop.
+The cause was not shown. The likely one is that the banks' capacitor
+plates float between their phases and the clock generator's latches hold
+their state on gates only, so those nodes have no conductance to any fixed
+level while they float, and a small change of the circuit moves where a
+step fails. The waveforms before the stops were not examined.
 
 3. Fix
 ======
@@ -33,3 +32,6 @@ The loop and test-mode benches now set rshunt = 1e12, as the ratio and
 stability benches already did: 1 Tohm from every node to ground, which
 drains a 1 pF plate with a time constant of 1 s and so leaves every held
 charge as it was over a run of 4 us.
+
+With it the loop and test-mode benches ran to their ends at the four
+corners, in single runs and in the next clean-clone CI run.
