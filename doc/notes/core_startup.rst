@@ -46,8 +46,9 @@ after about 200 ns. The common-mode loops follow within 30 ns.
 
 RST_N must be held low for at least 19 clock periods (237.5 ns) after VDD
 and IBIAS are applied, and the clock generator testbench now releases it
-then. The loop and test-mode benches record only after 64 settling clocks, so
-they were not affected. With this condition the testbench counted no error at slow_cold (gap 0.82
-ns, early lead 0.26 ns, window gap 0.34 ns, clock generator before its
-delayed output-side lines, ota and bank1 extracted), and none at any of
-the four corners in the clean-clone CI run of the present core.
+then. The loop and test-mode benches record only after 32 and 64 settling
+clocks, so they were not affected. With this condition the testbench
+counted no error at slow_cold (gap 0.82 ns, early lead 0.26 ns, window
+gap 0.34 ns, clock generator before its delayed output-side lines, ota and
+bank1 extracted), and none at any of the four corners in the clean-clone
+CI run of the present core.
