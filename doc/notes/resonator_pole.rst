@@ -314,4 +314,5 @@ bank A at slow_cold, which alone would give -70 to -66 dBc.
 The table above was run before Cs2 of bank2 was resized and bank1's input
 gates were widened. In the clean-clone CI run of the present core the 32
 runs gave R1 0.053 to 0.143 %, R2 0.097 to 0.199 % and an image of -70.6
-to -51.6 dBc, 8 runs outside -60 dBc.
+to -51.6 dBc, missing -60 dBc in all 8 samples at slow_cold and in none
+at the other corners.

@@ -84,13 +84,14 @@ boosters' reference beside the folding nodes, long lanes on the folding
 and booster nodes, and a phase line beside VBNC), described in the design
 note on settling of the drawn first resonator. The resonator bench fits
 each bank with an offset per exchange state over 34 periods. Its image row
-is still missed at slow_cold and slow_hot, where R1's two banks differ in
-input gain against DAC gain (design note on pole and image of the
-resonators).
+is still missed in all eight samples at slow_cold, where R1's two banks
+differ in input gain against DAC gain, and met at the other corners
+(design note on pole and image of the resonators).
 
 The crossed corners of the specification's ranges are run outside CI by
 `make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-20,
-R1 extracted, before Cs2 of bank2 was resized). R1's settling misses at
+R1 extracted, before Cs2 of bank2 was resized and bank1's input gates
+widened). R1's settling misses at
 ss_high_cold and ss_low_hot_bcs (0.120 and 0.144 %), R2's coefficient ratio
 at ff_low_hot and ss_low_hot_bcs (2.03 and 2.02 %, since resized), and the
 stability bench finds no crossover at fs_high_cold and ff_high_cold_wcs.
@@ -136,7 +137,9 @@ because its latches and the banks' floating capacitors have no DC
 solution.
 
 After VDD and IBIAS are applied, RST_N must be held low for at least 19
-clock periods (237.5 ns), the core's start-up time at slow_cold. Until the
+clock periods (237.5 ns), with which the clock generator bench counts no
+error at any corner; the start-up was traced at slow_cold before VBNC was
+decoupled. Until the
 bias lines and both common-mode loops have settled, the comparator's input
 common mode is far from VCM and its decisions come late (design note on
 the core's start-up time). The clock generator bench releases RST_N then.
@@ -185,5 +188,5 @@ cost.
 That run took 37 minutes on eight cores and 270 CPU-minutes in all (the
 three configurations, the layouts, the planted faults and the tests). A
 two-core machine would need about 135 minutes, over CI's 120. The loop and
-test-mode benches are about half of it, and the resonator bench's 34
-periods, which its fit needs, about a sixth. This is not solved yet.
+test-mode benches are about three fifths of it, and the resonator bench's
+34 periods, which its fit needs, about a sixth. This is not solved yet.
