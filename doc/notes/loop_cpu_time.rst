@@ -43,8 +43,8 @@ both failed at the bias input, which now has its own decoupling (design
 note on the bias input).
 
 The loop now settles for 32 clocks before the 256 that it records, where
-it had 64. In the loop bench's DOUT of the clean-clone sign-off run with
-ota and bank1 extracted, the tone over 256 clocks started after 16, 24,
+it had 64. In the loop bench's DOUT of the clean-clone sign-off run of
+89a0a22 with ota and bank1 extracted, the tone over 256 clocks started after 16, 24,
 32, 48 or 64 settling clocks moved by at most 0.003 dB at each of the four
 corners. The cost a clock does not depend on the settling clocks: at
 slow_cold with the clock generator's delayed lines (685 devices), 64 and

@@ -216,12 +216,15 @@ ss_low_hot_bcs   0.52            0.132
 
 The figures before are those of the crossed-corner run with R1 extracted,
 which gives only the worse of the two resonators at ff_low_hot (0.094 %).
-At ss_low_hot_bcs R1 still misses the row, with the same late tail as at
-slow_cold.
+At ss_low_hot_bcs R1 still misses the row.
 
-No PSP device was added, and no bias current changed, so the power and the
-loop bench's cost stay as they were. The output swing is unchanged, so the
-headroom row was not rerun. The margin at slow_cold is small. The error
+No PSP device was added and no bias current changed. The loop bench was
+not rerun for these changes alone, and its cost at slow_cold rose later
+(design note on the loop's CPU time). The headroom row was not rerun
+either. In the clean-clone CI run of the present core, after the later
+changes to the banks and the clock generator, R1 settled to 0.092 % at
+slow_cold and kept 61.0 deg of phase margin there, and the loop bench
+gave 0.314 V of headroom. The margin at slow_cold is small. The error
 there still has a hump of about 0.1 % between 5 and 5.75 ns that then
 decays with a time constant of about 1.3 ns. About half of it remains with
 all of the OTA's wiring removed, so it lies in the circuit rather than in
