@@ -12,6 +12,7 @@ clkgen: phase order, gaps and bank windows from reset
 .param tstart = 1n
 .param hold   = 19
 .param tfree  = {tstart + (hold + 1.3)*tper}
+.param tstop  = {tstart + (hold + 10)*tper + 1n}
 
 * ----------------------------------------------------------------------------
 * Supply, clock, reset and references
@@ -51,6 +52,8 @@ xdut inp inn refp refn cm cmi ibias clk rst_n 0 0 dout vdd 0 ifdsm_core
 .csparam tcycle = {tper}
 .csparam tfree  = {tfree}
 .csparam hold   = {hold}
+.csparam tstop  = {tstop}
+.csparam tlast  = {tstop - 0.5n}
 
 * ----------------------------------------------------------------------------
 * Run
@@ -79,7 +82,7 @@ define lower(a, b) (a lt b) * a + (a ge b) * b
 save clk xdut.p1a xdut.p1b xdut.p2a xdut.p2b xdut.p1ea xdut.p1eb xdut.p2ea xdut.p2eb
 + xdut.dpa xdut.dna xdut.dpb xdut.dnb xdut.lat
 + xdut.w1sa xdut.w1sb xdut.w1xa xdut.w1xb xdut.w2sa xdut.w2sb xdut.w2xa xdut.w2xb
-tran 20p 364.5n 0 0.1n uic
+tran 20p $&tstop 0 0.1n uic
 
 let errors = 0
 let gap = 1
@@ -179,7 +182,7 @@ end
 
 * a run that stopped early fails every check
 let reached = time[length(time) - 1]
-if reached lt 364n
+if reached lt tlast
   let errors = errors + 1000
 end
 

@@ -558,7 +558,8 @@ foreach bank {A B} {
 
 # The loop suppresses a common error of a bank's input and DAC gains by at
 # least 22 dB at the band edges (Architecture, section 2).
-set frequency [expr {0.25 / $period + 1e6}]
+set frequency   [expr {0.25 / $period + 1e6}]
+set suppression 22.0
 if {[catch {
     foreach resonator {r1 r2} {
         set worst($resonator) [measure::largest_magnitude $errors($resonator)]
@@ -572,7 +573,7 @@ if {[catch {
     }
     set ratio_error [measure::largest_magnitude $ratio_errors]
     set image [measure::image_dbc $gain(r1,A) $dac(r1,A) $gain(r1,B) $dac(r1,B) \
-        [expr {$sampling(A) - $sampling(B)}] $frequency 22.0]
+        [expr {$sampling(A) - $sampling(B)}] $frequency $suppression]
     foreach resonator {r1 r2} {
         set residual($resonator)  [measure::largest_magnitude $residuals($resonator)]
         set deviation($resonator) [measure::largest_magnitude $deviations($resonator)]
