@@ -117,24 +117,66 @@ schematics with 8 mismatch samples, or with ota and bank1 extracted and
 8 samples. Attempts 1 to 3 used copies of the netlists in which only the
 bench's lines were changed.
 
-===  ====================================================  =========  ===============  ===============  ===============  =================
-No.  Change                                                Corner     Netlist          R1 pole (%)      R2 pole (%)      Image (dBc)
-===  ====================================================  =========  ===============  ===============  ===============  =================
-0    none                                                  typ        schematic        0.570            0.561            -78.9
-0    none                                                  typ        extracted, 8     0.61 to 1.11     0.83 to 1.27     -56.3 to -45.6
-1    summing side on its own lines, opened at the fall     typ        schematic        0.088            0.228            -60.2
+Attempts 6 to 26 concern the image at slow_cold (section 8) and run
+without mismatch unless the netlist column gives 8 samples. Their ratio
+column is R1's input-to-DAC gain ratio of bank A less that of bank B, in
+percent of the mean. Input gates are given as the NMOS and PMOS width of
+one gate pair, 0.3 um long unless stated, and NAND and inverter are the
+gates that drive them. Attempts 7 to 9 used copies of the bench with
+another stimulus seed or a longer record, and attempt 11 a copy of its
+deck. Attempts 10 and 12 to 16, and attempt 17 on the schematics at
+slow_cold, changed copies of the schematic netlists. Attempts 18 to 26,
+except those marked drawn, changed the input gates and their drivers in
+a copy of attempt 17's extracted netlist.
+
+===  ====================================================  =========  ===============  ===============  ===============  =================  ==========
+No.  Change                                                Corner     Netlist          R1 pole (%)      R2 pole (%)      Image (dBc)        Ratio (%)
+===  ====================================================  =========  ===============  ===============  ===============  =================  ==========
+0    none                                                  typ        schematic        0.570            0.561            -78.9              not kept
+0    none                                                  typ        extracted, 8     0.61 to 1.11     0.83 to 1.27     -56.3 to -45.6     not kept
+1    summing side on its own lines, opened at the fall     typ        schematic        0.088            0.228            -60.2              not kept
      of P2E (R1) or P1E (R2)
-1    as 1                                                  typ        extracted, 8     0.42 to 0.92     0.24 to 0.56     -56.2 to -45.5
-2    summing side on the window, both output-side lines    typ        schematic        0.095            0.234            -60.5
+1    as 1                                                  typ        extracted, 8     0.42 to 0.92     0.24 to 0.56     -56.2 to -45.5     not kept
+2    summing side on the window, both output-side lines    typ        schematic        0.095            0.234            -60.5              not kept
      60 ps later
-3    as 2 with 30 ps                                       typ        schematic        0.091            0.238            -61.3
-4    output-side NMOS on _D (30 ps), PMOS on the window's  typ        schematic        0.223            0.149            -61.6
+3    as 2 with 30 ps                                       typ        schematic        0.091            0.238            -61.3              not kept
+4    output-side NMOS on _D (30 ps), PMOS on the window's  typ        schematic        0.223            0.149            -61.6              not kept
      complement without lag in the bench
-5    as 4 with the complement also 30 ps late, as the      typ        schematic        0.097            0.249            -61.6
+5    as 4 with the complement also 30 ps late, as the      typ        schematic        0.097            0.249            -61.6              not kept
      clock generator gives it
-5    as 5                                                  typ        schematic, 8     0.09 to 0.24     0.16 to 0.29     -69.6 to -55.0
-5    as 5                                                  typ        extracted, 8     0.35 to 0.99     0.16 to 0.66     -54.4 to -44.2
-===  ====================================================  =========  ===============  ===============  ===============  =================
+5    as 5                                                  typ        schematic, 8     0.09 to 0.24     0.16 to 0.29     -69.6 to -55.0     not kept
+5    as 5                                                  typ        extracted, 8     0.35 to 0.99     0.16 to 0.66     -54.4 to -44.2     not kept
+6    none, input gates 64 um NMOS and 128 um PMOS          slow_cold  schematic        0.208            0.129            -52.65             +0.45
+6    as 6                                                  slow_cold  extracted        0.110            0.107            -51.48             +0.52
+7    as 6, stimulus seed 12                                slow_cold  schematic        0.513            0.147            -53.39             +0.40
+8    as 6, stimulus seed 13                                slow_cold  schematic        0.315            0.103            -55.47             -0.28
+9    as 6, 66 periods                                      slow_cold  schematic        0.303            0.138            -48.25             +0.74
+10   summing-side switches of Cs1 and Cf1 three times      slow_cold  schematic        0.223            0.108            -52.19             +0.47
+     wider
+11   bias current 26 uA in place of 20 uA                  slow_cold  schematic        0.202            0.122            -53.20             +0.42
+12   input gates 256 and 512 um                            slow_cold  schematic        0.261            0.129            -51.56             +0.52
+13   input gates 88 and 128 um                             slow_cold  schematic        0.103            0.122            -56.88             +0.28
+14   input gates 96 and 128 um                             slow_cold  schematic        0.089            0.133            -57.54             +0.26
+15   input gates 112 and 128 um                            slow_cold  schematic        0.089            0.123            -60.49             +0.19
+16   input gates 128 and 128 um                            slow_cold  schematic        0.085            0.120            -64.53             +0.12
+17   input gates 96 and 96 um                              slow_cold  schematic        0.071            0.121            -67.74             +0.08
+17   as 17                                                 slow_cold  extracted        0.164            0.111            -61.38             +0.16
+17   as 17                                                 typ        schematic        0.116            0.118            -81.77             -0.02
+17   as 17                                                 typ        extracted        0.157            0.133            -82.18             +0.01
+18   input gates 96 and 80 um                              slow_cold  extracted        0.214            0.107            -69.68             +0.05
+19   input gates 112 and 96 um                             slow_cold  extracted        0.208            0.113            -69.87             +0.05
+20   input gates 112 and 80 um                             slow_cold  extracted        0.289            0.114            -66.68             -0.07
+19   as 19, drawn                                          slow_cold  extracted, 8     0.160 to 0.222   0.114 to 0.153   -81.67 to -61.76   -0.04 to +0.14
+19   as 19, drawn                                          typ        extracted, 8     0.152 to 0.160   0.120 to 0.163   -81.31 to -71.74   -0.04 to 0.00
+21   as 19, inverter to the NMOS gates twice as wide       slow_cold  extracted, 8     0.171 to 0.257   0.115 to 0.151   -82.92 to -63.26   -0.09 to +0.12
+22   input gates 112 and 128 um, PMOS 0.5 um long          slow_cold  extracted        0.127            0.109            -71.14             +0.04
+23   as 22 with 144 um of PMOS, NAND twice as wide         slow_cold  extracted        0.130            0.121            -63.43             +0.12
+24   as 23 with 128 and 160 um                             slow_cold  extracted        0.113            0.124            -59.38             +0.21
+25   as 23 with the PMOS 0.6 um long                       slow_cold  extracted        0.187            0.125            -67.89             +0.07
+26   as 25, NAND three times and inverter twice as         slow_cold  extracted        0.152            0.134            -62.48             +0.12
+     wide
+26   as 26, drawn                                          slow_cold  extracted, 8     0.089 to 0.210   0.128 to 0.178   -60.64 to -53.34   +0.14 to +0.39
+===  ====================================================  =========  ===============  ===============  ===============  =================  ==========
 
 In attempts 1 to 5 the y[n-1] term fell from about -1 % to +0.1 % on the
 schematics, and the same gain came whether the summing side opened 30 ps
@@ -281,7 +323,81 @@ unknowns) gave R1 0.48 to 0.53 % and an image of -44.3 to -43.3 dBc at
 slow_cold (extracted, 8 samples), against 0.10 to 0.15 % and -50.5 to
 -49.0 dBc with 34 periods, so the bench keeps 34.
 
-8. Status
+8. Image at Slow_cold
+=====================
+
+The image row at slow_cold is missed on the schematics as well as with
+bank1 extracted, by nearly the same gain ratio difference (attempt 6), so
+the difference does not come from the layout. The two banks are alike in
+the schematic. With another stimulus seed the difference was +0.40 or
+-0.28 %, and with 66 periods +0.74 % (attempts 7 to 9), so it belongs to
+neither bank. It is the share that each bank's fit takes of a term that
+the loop equations lack, and that share changes with the bank's own
+sequence.
+
+The missing term is the input's slope times the square of the input,
+u[n-2]^2 r[n-2]. Added to the fit of attempt 6, it lowers bank B's
+residual rms from 0.39 to 0.15 mV and the ratio difference from 0.45 to
+0.15 % (0.52 to 0.08 % with bank1 extracted). It is the lag with which Cs1
+follows the input, which changes with the input level. At slow_cold both
+input gates have little overdrive at VCM, and the lag of a differential
+input is an even function of it. The bench's input slopes of up to 0.15
+V/ns turn a few picoseconds of lag into tenths of a millivolt. Wider
+summing-side switches and a higher bias current left the difference as it
+was (attempts 10 and 11), so the transfer and the OTA are not the cause.
+Input gates four times wider made it larger (attempt 12), through the
+junction capacitance that they put behind the input's 100 ohm source.
+
+The difference falls as the NMOS grows against the PMOS (attempts 13 to
+20). With input gates of 112 and 96 um and the inverter to the NMOS gates
+twice as wide, the image row is met at slow_cold in every sample (attempt
+21). That design misses the settling row instead, because the charge that
+the wider NMOS leaves on the floating plates when the gates open is no
+longer offset by the PMOS. The plates then start the next transfer 70 to
+80 mV lower in common mode, and in the runs below the settling error grows
+with the NMOS width and falls with the PMOS width, as that charge does. A
+longer PMOS carries more channel charge for its conductance and restores
+the balance (attempts 22 to 26), but the faster NAND that its gate load
+needs for the sampling time constant brought the image back to -62.5 dBc
+in the copy and to -60.6 to -53.3 dBc drawn (attempt 26). The input gates
+were therefore left at 64 and 128 um.
+
+The settling and sampling rows of the same designs are listed below
+(``signoff sim --corner slow_cold signoff/ifdsm.toml settle`` and
+``sampling``, bank1 extracted, or copies of their decks with the finger
+counts and lengths of the input gates and their drivers changed). The
+settling row is met at 0.1 % or less, and the sampling row at 0.6 ns or
+less.
+
+==============================================================  ==============  ==============
+Input gates and drivers                                         R1 settling     Input path tau
+                                                                (%)             (ns)
+==============================================================  ==============  ==============
+64 and 128 um, as drawn                                         0.092           0.594
+96 and 96 um, inverter twice as wide                            0.110           not run
+96 and 112 um, inverter twice as wide                           0.106           not run
+112 and 96 um, as drawn                                         0.115           0.827
+112 and 96 um, inverter twice as wide, drawn                    0.115           0.562
+112 and 112 um, inverter twice as wide                          0.112           not run
+128 and 128 um, inverter twice as wide                          0.113           not run
+128 and 144 um, inverter twice as wide                          0.110           not run
+112 and 128 um, PMOS 0.5 um, inverter twice as wide             0.1001          0.667
+112 and 144 um, PMOS 0.5 um, NAND and inverter twice            0.096           0.565
+128 and 160 um, PMOS 0.5 um, NAND and inverter twice            0.099           not run
+112 and 144 um, PMOS 0.6 um, NAND and inverter twice            0.093           0.607
+112 and 160 um, PMOS 0.6 um, NAND and inverter twice            not run         0.595
+112 and 144 um, PMOS 0.6 um, NAND three times, inverter twice   not run         0.590
+==============================================================  ==============  ==============
+
+The figures of 64 and 128 um come from the present cells, the settling
+from a run at slow_cold and the time constant from the design note on the
+sampling paths. A gate 0.6 um long passes DRC and LVS in bank1's own
+configuration when the layout script takes the finger pitch as the gate
+length plus 380 nm. The next step is a PMOS of 0.6 um sized with its NAND
+so that both edges stay as they are, and a sampling lag that is measured
+by itself, from the plates, before the bench is run.
+
+9. Status
 =========
 
 The bottom-plate order of attempt 5 and the fit of section 7 are kept. The
@@ -307,12 +423,15 @@ the two is below 1 by 0.69 to 0.83 % in bank B at slow_cold and by 0.10 to
 0.20 % in bank A, so the banks differ by 0.55 to 0.69 %. At slow_hot the
 difference is 0.12 to 0.22 %, at typ 0.10 to 0.15 % and at fast_hot 0.07
 to 0.11 %, against 0.04 % on the schematic at typ without mismatch. It
-hardly changes with the mismatch samples, so it is systematic, and it
-points to bank B of bank1's layout. Bank B also samples 5 to 8 ps ahead of
-bank A at slow_cold, which alone would give -70 to -66 dBc.
+hardly changes with the mismatch samples, because every sample sees the
+same stimulus, and it comes from neither bank (section 8). Bank B also
+samples 5 to 8 ps ahead of bank A at slow_cold, which alone would give -70
+to -66 dBc.
 
 The table above was run before Cs2 of bank2 was resized and bank1's input
 gates were widened. In the clean-clone CI run of the present core the 32
 runs gave R1 0.053 to 0.143 %, R2 0.097 to 0.199 % and an image of -70.6
 to -51.6 dBc, missing -60 dBc in all 8 samples at slow_cold and in none
-at the other corners.
+at the other corners. The cells of that run are the present ones, and the
+image row stays open at slow_cold until the input gates meet it together
+with the settling and sampling rows (section 8).
