@@ -325,8 +325,8 @@ proc draw_device {name turned x row_top up down} {
     upvar $up lane_up $down lane_down stubs stubs
     lassign [terminals $name $turned] drain gate source
     lassign [mos_cell $name] cell bottom top
-    # Finger pitch of the kit's generator at l = 0.13 um and 0.3 um
-    set pitch [expr {[dict get $::device($name) l] < 0.2 ? 510 : 680}]
+    # Finger pitch of the kit's generator, the gate length plus 380 nm
+    set pitch [expr {round([dict get $::device($name) l] * 1000) + 380}]
     set nf    [dict get $::device($name) nf]
     set last  [expr {$x - 1030}]
     set first [expr {$last - $nf * $pitch}]
