@@ -176,6 +176,11 @@ No.  Change                                                Corner     Netlist   
 26   as 25, NAND three times and inverter twice as         slow_cold  extracted        0.152            0.134            -62.48             +0.12
      wide
 26   as 26, drawn                                          slow_cold  extracted, 8     0.089 to 0.210   0.128 to 0.178   -60.64 to -53.34   +0.14 to +0.39
+27   input gates as 25, NAND pull-down three times and     slow_cold  extracted        0.180            0.124            -68.98             +0.05
+     inverter pull-up twice as wide, NAND pull-up and
+     inverter pull-down as before
+27   as 27, drawn                                          slow_cold  extracted, 8     0.143 to 0.225   0.121 to 0.160   -74.09 to -56.96   0.00 to +0.24
+27   as 27, drawn                                          typ        extracted, 8     0.141 to 0.180   0.111 to 0.165   -81.34 to -68.59   -0.03 to +0.03
 ===  ====================================================  =========  ===============  ===============  ===============  =================  ==========
 
 In attempts 1 to 5 the y[n-1] term fell from about -1 % to +0.1 % on the
@@ -359,8 +364,20 @@ with the NMOS width and falls with the PMOS width, as that charge does. A
 longer PMOS carries more channel charge for its conductance and restores
 the balance (attempts 22 to 26), but the faster NAND that its gate load
 needs for the sampling time constant brought the image back to -62.5 dBc
-in the copy and to -60.6 to -53.3 dBc drawn (attempt 26). The input gates
-were therefore left at 64 and 128 um.
+in the copy and to -60.6 to -53.3 dBc drawn (attempt 26), because the
+gates then also open sooner after the top plate.
+
+Only the edges that turn the gates on are therefore made faster. The input
+gates are now 112 um NMOS, 0.3 um long, and 144 um PMOS, 0.6 um long
+(fourteen and eighteen 8 um fingers). The NAND that drives the PMOS gates
+has a pull-down three times as wide (39.6 um), and the inverter that
+drives the NMOS gates a pull-up twice as wide (17.92 um), while the NAND's
+pull-up and the inverter's pull-down are unchanged (attempt 27). The PSP
+device count is unchanged. The image at slow_cold is -74.1 to -57.0 dBc,
+against -51.6 dBc at worst in the clean-clone CI run, and 2 of the 8
+samples still miss -60 dBc, with a ratio difference of up to 0.24 % and a
+sampling skew of 2 to 4 ps between the banks. At typ the image is -81.3
+to -68.6 dBc.
 
 The settling and sampling rows of the same designs are listed below
 (``signoff sim --corner slow_cold signoff/ifdsm.toml settle`` and
@@ -387,15 +404,18 @@ Input gates and drivers                                         R1 settling     
 112 and 144 um, PMOS 0.6 um, NAND and inverter twice            0.093           0.607
 112 and 160 um, PMOS 0.6 um, NAND and inverter twice            not run         0.595
 112 and 144 um, PMOS 0.6 um, NAND three times, inverter twice   not run         0.590
+112 and 144 um, PMOS 0.6 um, pull-downs and pull-ups as above   0.093           0.583
+112 and 144 um, PMOS 0.6 um, as above, drawn                    0.092           0.585
 ==============================================================  ==============  ==============
 
-The figures of 64 and 128 um come from the present cells, the settling
-from a run at slow_cold and the time constant from the design note on the
-sampling paths. A gate 0.6 um long passes DRC and LVS in bank1's own
-configuration when the layout script takes the finger pitch as the gate
-length plus 380 nm. The next step is a PMOS of 0.6 um sized with its NAND
-so that both edges stay as they are, and a sampling lag that is measured
-by itself, from the plates, before the bench is run.
+The figures of 64 and 128 um come from the former cells, the settling from
+a run at slow_cold and the time constant from the design note on the
+sampling paths. The layout script now takes the finger pitch as the gate
+length plus 380 nm, so that the 0.6 um gates are drawn, and bank1 passes
+its own configuration with them (``signoff run signoff/bank1.toml``,
+SIGNOFF PASS, 6 passed, 138 ppm). The drawn design of attempt 27 gives
+0.0917 % for R1's settling and 0.585 ns with a residue of 0.031 % for the
+sampling paths at slow_cold, against 0.092 %, 0.594 ns and 0.031 % before.
 
 9. Status
 =========
@@ -432,6 +452,6 @@ The table above was run before Cs2 of bank2 was resized and bank1's input
 gates were widened. In the clean-clone CI run of the present core the 32
 runs gave R1 0.053 to 0.143 %, R2 0.097 to 0.199 % and an image of -70.6
 to -51.6 dBc, missing -60 dBc in all 8 samples at slow_cold and in none
-at the other corners. The cells of that run are the present ones, and the
-image row stays open at slow_cold until the input gates meet it together
-with the settling and sampling rows (section 8).
+at the other corners. With the input gates of section 8 the image at
+slow_cold is -74.1 to -57.0 dBc (extracted, 8 samples), and the row stays
+open there. Slow_hot and fast_hot were not run with those gates.

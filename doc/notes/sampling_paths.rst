@@ -67,3 +67,9 @@ input gates are now 64 um NMOS and 128 um PMOS (eight and sixteen 8 um
 fingers), and the sampling bench gives 0.594 ns at slow_cold at worst
 (``signoff sim signoff/ifdsm.toml sampling --corner slow_cold``, bank1
 extracted). bank1 still passes its own configuration.
+
+For the image at slow_cold the input gates are now 112 um NMOS and 144 um
+PMOS, the PMOS 0.6 um long, with faster turn-on edges from their NAND and
+inverter (design note on pole and image of the resonators). The sampling
+bench gives 0.585 ns at slow_cold with a residue of 0.031 % (``signoff sim
+--corner slow_cold signoff/ifdsm.toml sampling``, bank1 extracted).
