@@ -97,6 +97,7 @@ save v(pass) v(test_en) v(done) v(dout) v(clk)
 * DONE is near the rail, where PASS has also crossed its measure level.
 stop when v(done) > $&done
 tran 0.5n 3.25u 0 0.5n uic
+rusage all
 
 * Clocks counted as rising edges between test start and the pass flag
 meas tran t_start when v(test_en) = $&half rise = 1
