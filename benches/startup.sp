@@ -133,8 +133,12 @@ bc2 xb1.xota.ctrl 0 i={gi}*fade()*(v(xb1.xota.ctrl)-v(vdd))
 bc3 xa2.xota.ctrl 0 i={gi}*fade()*v(xa2.xota.ctrl)
 bc4 xb2.xota.ctrl 0 i={gi}*fade()*(v(xb2.xota.ctrl)-v(vdd))
 
-* Millivolts of common mode need no more than the loop bench's tolerance
-.options reltol=1e-3
+* Millivolts of common mode need no more than the loop bench's tolerances.
+* Gmin and source stepping fail on this deck, so the operating point comes
+* from ngspice's transient operating point. Gear and the default solver are
+* kept, because KLU needs rshunt to finish that operating point, and the two
+* together moved the worst error at typ from 0.5 to 1.6 mV.
+.options reltol=1e-3 trtol=10
 
 .csparam tp = {tp}
 .csparam vcm_v = {vcm_v}
@@ -143,6 +147,7 @@ bc4 xb2.xota.ctrl 0 i={gi}*fade()*(v(xb2.xota.ctrl)-v(vdd))
 set noaskquit
 save ya1p ya1n yb1p yb1n ya2p ya2n yb2p yb2n xa1.xota.ctrl xb1.xota.ctrl xa2.xota.ctrl xb2.xota.ctrl
 tran 50p 400n 0 0.5n
+rusage all
 
 * common mode at the end of each period, just before the next P1
 let cma1 = (v(ya1p) + v(ya1n)) / 2
