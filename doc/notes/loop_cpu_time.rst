@@ -90,3 +90,128 @@ slow_cold  669          577.2                 386,129                1,921
 slow_hot   669          544.4                 364,177                1,758
 fast_hot   669          520.9                 348,503                1,644
 =========  ===========  ====================  =====================  =========
+
+5. Test-Mode and Start-Up Benches
+=================================
+
+5.1 Test mode
+-------------
+
+The testmode bench runs the loop bench's core (685 PSP devices) under the
+same options, with two kit buffer cells (8 devices) and tone_check
+co-simulated in d_cosim. Counted with ``rusage all`` after the run, it
+took 562 iterations, 99.8 accepted and 21.0 rejected time points a clock
+at typ over the 215.5 clocks that it simulates, against the loop's 551.5
+iterations (section 3). At slow_cold it took 605 iterations a clock,
+against the loop's 602.4. Its cost a clock is therefore the loop's
+(389,000 PSP evaluations a clock at typ with the buffers). The bench is
+long because tone_check's schedule needs 207 clocks from TEST_EN to DONE,
+and TEST_EN rises 8 clocks after the supply. The CI run's times are
+wall-clock times with the cores shared. Single runs took 1,028 s of CPU at
+typ and 1,110 s at slow_cold.
+
+The event side costs little. With the bridges and d_cosim replaced by a
+pulse source on TONE, a copy of the typ deck took 9,045 iterations and
+1,623 accepted time points from clock 12 to clock 28, against 9,063 and
+1,599 with the co-simulation, and 4 % less CPU time. The bridges' and
+d_cosim's events therefore force no extra time points, xtrtol holds trtol
+at 10, and the time spent in Icarus is small. The kit buffers add 1.2 % of
+the devices.
+
+Two cuts kept the pass clocks at 207 but moved the correlated tone, so
+neither was kept. Releasing RST_N and TEST_EN after 2 and 3 periods
+instead of 4 and 8 saved 1.8 % of the iterations and moved the tone at typ
+from 0.200 to 0.177 dB. Stopping the core's clock two clocks after the
+last DOUT that the window uses, with tone_check on its own clock, saved
+4.1 % and left the tone at slow_cold at 0.165 dB, but moved it at typ to
+0.247 dB. The loop's bits change with small changes of the run's
+arithmetic, so the correlated tone moves by a few hundredths of a decibel
+under changes that leave the circuit as it was. A cheaper test-mode run
+needs fewer clocks in tone_check's schedule or a cheaper core.
+
+5.2 Start-up
+------------
+
+The startup bench runs four resonator circuits (688 PSP devices) for 32
+periods. It took 1,038 iterations, 267 accepted and 40 rejected time
+points a period at slow_cold under gear with the default trtol, about
+714,000 PSP evaluations a period, twice the loop's a clock. The ideal
+phases place about 25 breakpoints in each period, and each one cuts the
+step and the order. Factoring the matrix took 113 s of the transient's
+415 s under the default solver. Gmin and source stepping fail on this
+deck, so its operating point comes from ngspice's transient operating
+point, which took a further 4,782 iterations.
+
+Under KLU that operating point had not finished after 10 CPU minutes at
+slow_cold. With rshunt = 1e12 added it finished, and KLU with trtol = 10
+took 11 % fewer iterations and a third less CPU time at slow_cold, mostly
+in factoring. At typ, however, KLU with rshunt moved every error by 0.5 to
+1.3 mV (worst 0.488 to 1.572 mV), with trtol at its default as well. The
+cause was not traced, and KLU and rshunt were not tried apart. The
+trapezoidal rule (xmu = 0.4) with KLU and rshunt passed its operating
+point at the crossed corner fs_high_cold and took 23,645 iterations at
+slow_cold, but it moved the errors at typ in the same way. The deck
+therefore keeps gear and the default solver and takes trtol = 10 only,
+which saved 11 % of the transient iterations at slow_cold, 10 % at typ
+and 10 % at fast_hot and moved no error by more than 0.05 mV. At fast_hot,
+the row's worst corner, the worst error stayed at 3.91 mV.
+
+The operating point is also what decides the errors. Skipping the failing
+gmin and source stepping (``optran 0 0 0 100n 10u 0``) saved 2,950 of its
+3,950 iterations at typ, but moved the errors by up to 0.67 mV, so it was
+not kept either. The charge that the operating point leaves on the nodes
+that float between phases is likely what the 32 periods still settle, and
+a cheaper start-up bench needs those nodes set explicitly first.
+
+The four circuits stay in one deck. The two circuits released from 0 V,
+run alone, took 30,701 iterations, more than the 29,519 of all four,
+because the time points follow the phase edges that the four share. Their
+errors also moved from 0.317 and 0.088 mV to 0.159 and 0.011 mV, since the
+four load the same references through 10 ohm and share one bias cell.
+
+5.3 Runs
+--------
+
+Every run below had ota and bank1 extracted and every other block on its
+schematic. "sim" is ``signoff sim signoff/ifdsm.toml BENCH --corner
+CORNER``, "crossed" is the same with ``benches/crossed.toml``, and "hand"
+is a copy of a sim run's deck, changed as stated and run by hand with
+ngspice. The runs of the unchanged start-up deck at typ and fast_hot were
+made after the change, from the deck as it was before, under another bench
+name. Iterations are those of the transient, without its operating point.
+CPU is ngspice's total analysis time, which varied by up to 37 %
+between identical runs under different loads on the machine, so the
+iterations are the measure to compare. The testmode figures are the pass
+clocks and the correlated tone, and the startup figure is the worst
+common-mode error.
+
+The table below gives every run of this section.
+
+=========  ========================================  ============  =======  ========  ==========  ========  ========  ================
+Bench      Change                                    Corner        Run      CPU (s)   Iterations  Accepted  Rejected  Figure
+=========  ========================================  ============  =======  ========  ==========  ========  ========  ================
+testmode   none                                      typ           sim      1,028     121,103     21,516    4,530     207, 0.200 dB
+testmode   none                                      slow_cold     sim      1,110     130,488     21,287    5,147     207, 0.165 dB
+testmode   none, clocks 12 to 28 only                typ           hand     79.4      9,063       1,599     340
+testmode   pulse source on TONE, clocks 12 to 28     typ           hand     75.9      9,045       1,623     340
+testmode   RST_N, TEST_EN at 2 and 3 periods         typ           sim      1,038     118,955     21,118    4,331     207, 0.177 dB
+testmode   core clock stops after clock 203          typ           sim      921       116,106     20,926    4,303     207, 0.247 dB
+testmode   core clock stops after clock 203          slow_cold     sim      999       125,169     20,690    4,898     207, 0.165 dB
+startup    none                                      slow_cold     sim      481       33,220      8,548     1,273     0.338 mV
+startup    none                                      typ           sim      542       33,745      8,687     1,302     0.488 mV
+startup    KLU, trtol 10                             slow_cold     hand     over 600                                  none
+startup    KLU, rshunt, trtol 10                     slow_cold     hand     316       29,519      7,647     960       0.327 mV
+startup    KLU, rshunt, trtol 10                     typ           sim      265       30,312      7,872     1,044     1.584 mV
+startup    KLU, rshunt                               typ           hand     357       33,857      8,705     1,313     1.572 mV
+startup    trap, KLU, rshunt, trtol 10               slow_cold     hand     205       23,645      6,353     544       0.401 mV
+startup    trap, KLU, rshunt, trtol 10               slow_cold     sim      282       23,645      6,353     544       0.401 mV
+startup    trap, KLU, rshunt, trtol 10               typ           sim      238       24,028      6,480     505       1.606 mV
+startup    trap, KLU, rshunt, trtol 10               fs_high_cold  crossed  281       24,878      6,569     622       1.012 mV
+startup    KLU, rshunt, trtol 10, circuits a only    slow_cold     hand     154       30,701      7,932     1,144     0.159 mV
+startup    trtol 10                                  typ           hand     398       30,437      7,862     1,072     0.449 mV
+startup    trtol 10, no gmin or source stepping      typ           hand     402       30,332      7,862     1,051     0.712 mV
+startup    trtol 10 (kept)                           slow_cold     sim      387       29,604      7,655     978       0.332 mV
+startup    trtol 10 (kept)                           typ           sim      536       30,437      7,862     1,072     0.449 mV
+startup    none                                      fast_hot      sim      553       34,825      8,901     1,445     3.908 mV
+startup    trtol 10 (kept)                           fast_hot      sim      492       31,169      8,026     1,202     3.911 mV
+=========  ========================================  ============  =======  ========  ==========  ========  ========  ================

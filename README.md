@@ -172,15 +172,16 @@ PSP devices into every whole-circuit bench.
 
 Each bench runs one ngspice thread. The table gives the wall-clock time of
 each bench in the run of section 2, with up to eight runs sharing eight
-cores, so the CPU time is somewhat lower. The loop bench prints its own
-cost.
+cores, so the CPU time is somewhat lower. The testmode and startup rows
+give instead the CPU time of single runs, from the design note on the
+loop's CPU time (section 5). The loop bench prints its own cost.
 
 | Bench | Form | Runs | Seconds a run | PSP evaluations a clock |
 |---|---|---|---|---|
 | loop | command, 290 clocks of the whole core | 4 | 1,329 to 1,445 | 353,550 to 412,661 |
-| testmode | deck, 207 clocks with tone_check in d_cosim, stops at DONE | 4 | 1,052 to 1,147 | |
+| testmode | deck, 215.5 clocks of the whole core with tone_check in d_cosim, 207 of them from TEST_EN, stops at DONE | 4 | 1,028 (typ) and 1,110 (slow_cold), CPU alone | 389,000 (typ) and 419,000 (slow_cold), 693 devices |
 | resonator | command, 34 periods of R1 and R2 | 32 | 63 to 112 | about 6 million a run |
-| startup | deck | 4 | 468 to 520 | |
+| startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 536 (typ) and 387 (slow_cold), CPU alone | about 24 million a run, 688 devices |
 | clkgen | deck, 19 periods of start-up and 8 checked | 4 | 130 to 138 | |
 | settle, sampling, stability | decks | 12 | 20 to 82 | |
 | quant, ratio, noise | decks | 12 | under 30 | |
@@ -190,3 +191,8 @@ three configurations, the layouts, the planted faults and the tests). A
 two-core machine would need about 135 minutes, over CI's 120. The loop and
 test-mode benches are about three fifths of it, and the resonator bench's
 34 periods, which its fit needs, about a sixth. This is not solved yet.
+The test-mode bench costs what the loop does a clock, so only a shorter
+schedule in tone_check or a cheaper core will shorten it. The start-up
+bench took 10 % fewer iterations with trtol 10. KLU would save most of
+its factoring time, but only once its operating point no longer depends
+on the solver.
