@@ -26,7 +26,7 @@ clkgen: phase order, gaps and bank windows from reset
 * as set by reset.
 
 vsup vdd 0 pwl(0 0 0.5n {vdd})
-vclk clk_src 0 pulse(0 {vdd} {tstart} 50p 50p {tper/2-50p} {tper})
+vclk clk_src 0 pulse(0 {vdd} {tstart} 200p 200p {tper/2-200p} {tper})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {tfree} 0 {tfree+50p} {vdd})
 rrst rst_src rst_n 50

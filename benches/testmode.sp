@@ -7,6 +7,7 @@ IFDSM test mode with tone_check co-simulated
 
 .param period = 12.5n
 .param edge   = 50p
+.param clock_edge = 200p
 .param t_reset = {4 * period + 3n}
 .param t_test  = {8 * period + 3n}
 
@@ -36,7 +37,7 @@ ibias  vdd       ibias 20u
 * Clock, reset and test enable
 * ----------------------------------------------------------------------------
 
-vclk   clk_src   0     pulse(0 {vdd} 0 {edge} {edge} {period / 2 - edge} {period})
+vclk   clk_src   0     pulse(0 {vdd} 0 {clock_edge} {clock_edge} {period / 2 - clock_edge} {period})
 rclk   clk_src   clk   50
 vrst   rst_src   0     pwl(0 0 {t_reset} 0 {t_reset + edge} {vdd})
 rrst   rst_src   rst_n 50

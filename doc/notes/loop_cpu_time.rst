@@ -53,7 +53,7 @@ slow_cold with the clock generator's delayed lines (685 devices), 64 and
 operating point (uic with initial conditions, supply up from the start)
 gave 597.3, so the bias lines' power-up is not what costs either.
 
-The cost is over the project's 400,000 at slow_cold, where the earlier
+With 50 ps clock edges the cost was over the project's 400,000 at slow_cold (section 6 gives the fix), where the earlier
 core took 577.2 iterations a clock with 669 devices (386,129). The eight
 inverters of the delayed lines add 2.4 % of devices, and the iterations a
 clock rose by 3.2 % at slow_cold between the two runs, which also differ
@@ -215,3 +215,75 @@ startup    trtol 10 (kept)                           typ           sim      536 
 startup    none                                      fast_hot      sim      553       34,825      8,901     1,445     3.908 mV
 startup    trtol 10 (kept)                           fast_hot      sim      492       31,169      8,026     1,202     3.911 mV
 =========  ========================================  ============  =======  ========  ==========  ========  ========  ================
+
+6. Clock Edges
+==============
+
+6.1 Where the Steps Go
+----------------------
+
+The accepted time points of a copy of the slow_cold loop deck of the
+clean-clone run of 7ad3575 (50 clocks, schematic timing of clkgen, ota and
+bank1 extracted) were binned over the clock period. Of 96.6 accepted points
+a clock, 11.7 fall in the 0.25 ns after the clock's rising edge and 11.8 in
+the 0.25 ns after its falling edge, against 2 to 3 in each later quarter
+nanosecond while the banks switch and 0.5 to 0.8 while the amplifiers
+settle. ngspice restarts with first order and a step of a tenth of the
+last one at each corner of the pulse source, so every 50 ps edge costs
+about a dozen steps that the circuit does not need.
+
+6.2 Attempts
+------------
+
+The changes below were made to that copy and run by hand for 50 clocks at
+slow_cold, and the ones that ran through were then run for the whole
+record. A clock source without corners (a B source, half VDD times one
+plus the tanh of 109 times a sine, 40 ps from 10 to 90 %) and a charge
+tolerance ten times looser both stopped with "timestep too small" at
+IBIAS, with the trapezoidal rule and with gear, without the bench's 2 pF
+on IBIAS, and with the MIM capacitors' 55 mohm series resistance taken out
+of a copy of the kit's model. The runs go through only with the pulse
+source's corners, which restart the step small and at first order every
+half period, and the cause of the stops at IBIAS is not traced. Neither change is kept. The
+iteration limit a time point (itl4) and the current tolerance do not set
+the cost. Slower clock edges do, and the clock now has 200 ps edges (160
+ps from 10 to 90 %), as a clock buffer outside the IP would give at 80 MHz.
+
+The table below gives every run. "50 clocks" rows are the hand runs, the
+others are the whole 290 clocks of the loop bench, "hand" on the copy of
+the 7ad3575 deck and "sim" from ``signoff sim --corner slow_cold
+signoff/ifdsm.toml loop`` with bank1's present input gates (design note on
+the sampling paths). The tone is the loop's tone in dBFS.
+
+=========================================  =========  =========  ==========  ========  ========  ========================
+Change                                     Run        Corner     Iterations  Accepted  Rejected  Result
+=========================================  =========  =========  ==========  ========  ========  ========================
+none                                       50 clocks  slow_cold  30,259      4,879     1,171
+abstol 1e-10                               50 clocks  slow_cold  30,121      4,879     1,161
+itl4 5, and itl4 20                        50 clocks  slow_cold  30,259      4,879     1,171     no change
+maximum step 1 ns                          50 clocks  slow_cold  29,907      4,763     1,186
+chgtol 1e-13                               50 clocks  slow_cold  24,744      2,910     321
+chgtol 1e-13                               hand       slow_cold  92,816                          stopped at 1.14 us
+chgtol 1e-13                               hand       typ        32,830                          stopped at 0.42 us
+clock without corners                      50 clocks  slow_cold  5,632       175       66        stopped at 31 ns
+as above, gear                             50 clocks  slow_cold  18,618      1,098     459       stopped at 100 ns
+as above, xmu 0.25                         50 clocks  slow_cold  18,812      791       266       stopped at 125 ns
+as above, no 2 pF on IBIAS                 50 clocks  slow_cold  49,398      2,133     741       stopped at 400 ns
+as above, MIM series resistance removed    50 clocks  slow_cold  7,002       243       91        stopped at 43 ns
+clock edges 100 ps                         50 clocks  slow_cold  29,604      4,759     1,153
+clock edges 200 ps                         50 clocks  slow_cold  28,545      4,596     1,118
+clock edges 200 ps                         hand       slow_cold  167,889                         396,565 a clock
+clock edges 200 ps                         hand       typ        151,465                         357,771 a clock
+clock edges 200 ps, present input gates    sim        slow_cold  167,135                         394,784 a clock
+=========================================  =========  =========  ==========  ========  ========  ========================
+
+With 200 ps edges the whole record at slow_cold took 578.9 iterations a
+clock against 602.4, and at typ 522.3 against 552.3. The tone at slow_cold
+moved from -6.088 to -6.086 dBFS. With bank1's present input gates the loop bench gives
+576.3 iterations a clock at slow_cold, 394,784 PSP evaluations, a tone
+error of 0.072 dB, 0.311 V of headroom and 5.01 mW. The clock generator
+bench, also moved to 200 ps edges, gives a least gap of 0.813 ns, an early
+lead of 0.265 ns and a window gap of 0.318 ns at slow_cold against 0.802,
+0.265 and 0.308 ns with 50 ps edges, and 0.440, 0.218 and 0.189 ns at
+fast_hot with the present input gates, with no order error. The test-mode
+bench takes the same clock.

@@ -126,7 +126,7 @@ from the GDS of a sign-off run of each drawn cell.
 Every bench runs at the four locked corners: typ (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.14 V, -20 C), slow_hot (ss, 1.14 V, 85 C) and fast_hot (ff,
 1.26 V, 85 C). The input is fed through 100 ohm per side, the clock with
-50 ps edges through 50 ohm, and the references VREFP 0.80 V, VREFN 0.40 V,
+200 ps edges through 50 ohm (design note on the loop's CPU time), and the references VREFP 0.80 V, VREFN 0.40 V,
 VCM 0.60 V and VCMI 0.25 V through 10 ohm. IBIAS is 20 uA. The kit's
 sg13_lv_nmos and sg13_lv_pmos subcircuits compute each device's junction
 areas and perimeters from its width and finger count when they are left at
