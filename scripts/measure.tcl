@@ -558,7 +558,8 @@ proc measure::least_squares {rows values} {
 
 # Fits one resonator's held outputs to its loop equation, bank by bank:
 #   y[n] = -a(s) y[n-2] + previous * y[n-1] + input * x[n-INPUT_DELAY]
-#          + slope * r[n-INPUT_DELAY] + dac * d[n-BIT_DELAY] + offset(s)
+#          + slope * r[n-INPUT_DELAY] + square * x[n-INPUT_DELAY]^2 r[n-INPUT_DELAY]
+#          + dac * d[n-BIT_DELAY] + offset(s)
 # The loop equations have no term in y[n-1]. It is fitted because charge
 # left on the summing nodes by the other bank would otherwise move into the
 # other coefficients. The offset is fitted per exchange state because the
@@ -566,17 +567,19 @@ proc measure::least_squares {rows values} {
 # offset would read that difference as a pole error. RECORDS holds one item
 # a period, {y x r d s}: held output, input, input slope at the sampling
 # instant, DAC level and exchange state (0 or 1) of the period's transfer.
-# Bank A serves the even periods. The slope term is fitted only with SLOPE 1.
+# Bank A serves the even periods. The slope term is fitted only with SLOPE
+# 1, and the square term, a sampling lag that grows with the square of the
+# input, only with SQUARE 1.
 #
 # A bank needs at least twice as many equations as unknowns, and each of
 # its exchange states at least twice its own two, so that a missing term
 # shows in the residual rather than in the coefficients.
 #
 # Returns a dictionary with keys A and B, each holding feedback (a at
-# states 0 and 1), previous, input, slope, dac, offset (at states 0 and 1),
-# residual (the largest in magnitude), rms (of the residuals over the
-# degrees of freedom) and equations.
-proc measure::resonator_fit {records input_delay bit_delay first slope} {
+# states 0 and 1), previous, input, slope, square, dac, offset (at states 0
+# and 1), residual (the largest in magnitude), rms (of the residuals over
+# the degrees of freedom) and equations.
+proc measure::resonator_fit {records input_delay bit_delay first slope {square 0}} {
     variable number
 
     foreach {name value} [list input_delay $input_delay bit_delay $bit_delay first $first] {
@@ -584,8 +587,10 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
             error "resonator_fit: $name must be a positive integer (got '$value')"
         }
     }
-    if {$slope ni {0 1}} {
-        error "resonator_fit: slope must be 0 or 1 (got '$slope')"
+    foreach {name value} [list slope $slope square $square] {
+        if {$value ni {0 1}} {
+            error "resonator_fit: $name must be 0 or 1 (got '$value')"
+        }
     }
     if {$first < 2 || $first < $input_delay || $first < $bit_delay} {
         error "resonator_fit: equations cannot start at period $first"
@@ -605,7 +610,7 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
         }
         incr n
     }
-    set unknowns [expr {7 + $slope}]
+    set unknowns [expr {7 + $slope + $square}]
 
     set result [dict create]
     foreach bank {A B} parity {0 1} {
@@ -627,6 +632,9 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
             set row [list $straight $exchanged $previous $input]
             if {$slope} {
                 lappend row $rate
+            }
+            if {$square} {
+                lappend row [expr {$input * $input * $rate}]
             }
             lappend row $dac [expr {$state == 0 ? 1.0 : 0.0}] [expr {$state == 1 ? 1.0 : 0.0}]
             lappend rows $row
@@ -651,14 +659,17 @@ proc measure::resonator_fit {records input_delay bit_delay first slope} {
         if {!$slope} {
             set solution [linsert $solution 4 0.0]
         }
-        lassign $solution straight exchanged previous input rate dac offset0 offset1
+        if {!$square} {
+            set solution [linsert $solution 5 0.0]
+        }
+        lassign $solution straight exchanged previous input rate lag dac offset0 offset1
         set sum 0.0
         foreach residual $residuals {
             set sum [expr {$sum + $residual * $residual}]
         }
         set freedom [expr {[llength $rows] - $unknowns}]
         dict set result $bank [dict create feedback [list $straight $exchanged] \
-            previous $previous input $input slope $rate dac $dac \
+            previous $previous input $input slope $rate square $lag dac $dac \
             offset [list $offset0 $offset1] residual [largest_magnitude $residuals] \
             rms [expr {sqrt($sum / $freedom)}] equations [llength $rows]]
     }

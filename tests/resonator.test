@@ -18,9 +18,9 @@ proc near {value expected tolerance} {
 # ----------------------------------------------------------------------------
 
 set bank_a [dict create feedback {1.004 0.997} previous -0.010 input 0.401 \
-    slope -1.2e-10 dac -0.399 offset {2.0e-4 -1.5e-4}]
+    slope -1.2e-10 square 0.0 dac -0.399 offset {2.0e-4 -1.5e-4}]
 set bank_b [dict create feedback {0.995 1.006} previous -0.008 input 0.398 \
-    slope -1.0e-10 dac -0.402 offset {-3.0e-4 0.5e-4}]
+    slope -1.0e-10 square 0.0 dac -0.402 offset {-3.0e-4 0.5e-4}]
 
 # Records {y x r d s} of a resonator that follows the fitted equation
 # exactly from period FIRST on, with pseudo-random inputs, slopes and bits
@@ -42,7 +42,8 @@ proc synthetic {bank_a bank_b count input_delay bit_delay first} {
             set d [lindex $records [expr {$n - $bit_delay}] 3]
             set y [expr {-[lindex [dict get $bank feedback] $state] * $before
                 + [dict get $bank previous] * $previous + [dict get $bank input] * $x
-                + [dict get $bank slope] * $r + [dict get $bank dac] * $d
+                + [dict get $bank slope] * $r + [dict get $bank square] * $x * $x * $r
+                + [dict get $bank dac] * $d
                 + [lindex [dict get $bank offset] $state]}]
         }
         lappend records [list $y $input $slope $dac $state]
@@ -358,6 +359,107 @@ test resonator_fit-2.13 {too few equations in one exchange state of bank B} -bod
     set records [restate [synthetic $bank_a $bank_b 40 2 1 2] 1 0 {3 7 11}]
     measure::resonator_fit $records {*}$r1
 } -returnCodes error -match glob -result {*bank B has 3 equations in exchange state 1, needs 4}
+
+# ----------------------------------------------------------------------------
+# resonator_fit with the square lag
+# ----------------------------------------------------------------------------
+
+set lag_a $bank_a
+set lag_b $bank_b
+dict set lag_a square -2.0e-10
+dict set lag_b square -1.1e-10
+
+set r1_lag {2 1 2 1 1}
+
+proc squares {fit} {
+    lmap bank {A B} {format %.4e [dict get $fit $bank square]}
+}
+
+test resonator_fit-3.1 {each bank's square lag and gains come back} -body {
+    set fit [measure::resonator_fit [synthetic $lag_a $lag_b 38 2 1 2] {*}$r1_lag]
+    list [recovered $fit A $lag_a] [recovered $fit B $lag_b] [squares $fit] \
+        [format %.4f [measure::gain_mismatch_pct [dict get $fit A input] [dict get $fit B input]]] \
+        [dict get $fit A equations] [dict get $fit B equations]
+} -result [list $all $all {-2.0000e-10 -1.1000e-10} 0.7509 18 18]
+
+test resonator_fit-3.2 {banks swapped in the data give swapped square lags} -body {
+    set fit [measure::resonator_fit [synthetic $lag_b $lag_a 38 2 1 2] {*}$r1_lag]
+    list [recovered $fit A $lag_b] [recovered $fit B $lag_a] [squares $fit]
+} -result [list $all $all {-1.1000e-10 -2.0000e-10}]
+
+test resonator_fit-3.3 {a square lag of the other sign, or twice as large, shows} -body {
+    set other $lag_a
+    dict set other square 2.0e-10
+    set double $lag_b
+    dict set double square -2.2e-10
+    set fit [measure::resonator_fit [synthetic $other $double 38 2 1 2] {*}$r1_lag]
+    list [recovered $fit A $lag_a] [squares $fit]
+} -result [list $all {2.0000e-10 -2.2000e-10}]
+
+test resonator_fit-3.4 {records without the term read a square lag near zero} -body {
+    set fit [measure::resonator_fit [synthetic $bank_a $bank_b 38 2 1 2] {*}$r1_lag]
+    list [recovered $fit A $bank_a] [recovered $fit B $bank_b] \
+        [expr {abs([dict get $fit A square]) < 1e-17}] [expr {abs([dict get $fit B square]) < 1e-17}]
+} -result [list $all $all 1 1]
+
+test resonator_fit-3.5 {the square lag left out of the fit moves into each bank's gains} -body {
+    set fit [measure::resonator_fit [synthetic $lag_a $lag_b 38 2 1 2] {*}$r1]
+    list [lindex [recovered $fit A $lag_a] 1] [lindex [recovered $fit B $lag_b] 1] \
+        [expr {[dict get $fit A rms] > 1e-6}] [expr {[dict get $fit B rms] > 1e-6}] \
+        [dict get $fit A square] [dict get $fit B square]
+} -result {0 0 1 1 0.0 0.0}
+
+test resonator_fit-3.6 {R2's delays with the square lag and no slope term} -body {
+    set flat_lag_a $flat_a
+    set flat_lag_b $flat_b
+    dict set flat_lag_a square 3.0e-10
+    dict set flat_lag_b square -1.5e-10
+    set fit [measure::resonator_fit [synthetic $flat_lag_a $flat_lag_b 34 1 2 2] 1 2 2 0 1]
+    list [recovered $fit A $flat_a] [recovered $fit B $flat_b] [squares $fit]
+} -result [list $all $all {3.0000e-10 -1.5000e-10}]
+
+test resonator_fit-4.1 {R1 with the square lag and the equations of 34 periods} -body {
+    measure::resonator_fit [synthetic $lag_a $lag_b 34 2 1 2] {*}$r1_lag
+} -returnCodes error -match glob -result {*bank A has 16 equations for 9 unknowns, needs 18}
+
+test resonator_fit-4.2 {R1 with the square lag and one equation short in bank B} -body {
+    measure::resonator_fit [synthetic $lag_a $lag_b 37 2 1 2] {*}$r1_lag
+} -returnCodes error -match glob -result {*bank B has 17 equations for 9 unknowns, needs 18}
+
+test resonator_fit-4.3 {too few equations in one exchange state with the square lag} -body {
+    set records [restate [synthetic $lag_a $lag_b 40 2 1 2] 1 0 {5 9 13}]
+    measure::resonator_fit $records {*}$r1_lag
+} -returnCodes error -match glob -result {*bank B has 3 equations in exchange state 1, needs 4}
+
+test resonator_fit-4.4 {a square flag other than 0 or 1} -body {
+    measure::resonator_fit [synthetic $lag_a $lag_b 38 2 1 2] 2 1 2 1 2
+} -returnCodes error -match glob -result {*square must be 0 or 1 (got '2')}
+
+test resonator_fit-4.5 {an input of one magnitude makes the square lag a copy of the slope} -body {
+    set records [synthetic $lag_a $lag_b 38 2 1 2]
+    set records [lmap record $records {
+        lreplace $record 1 1 [expr {[lindex $record 1] < 0 ? -0.1 : 0.1}]
+    }]
+    measure::resonator_fit $records {*}$r1_lag
+} -returnCodes error -match glob -result {*bank A: least_squares: column 5 depends on the columns before it}
+
+test resonator_fit-4.6 {a record with a missing input} -body {
+    set records [synthetic $lag_a $lag_b 38 2 1 2]
+    lset records 11 [lreplace [lindex $records 11] 1 1]
+    measure::resonator_fit $records {*}$r1_lag
+} -returnCodes error -match glob -result {*period 11 holds 4 fields, not 5}
+
+test resonator_fit-4.7 {a garbled input} -body {
+    set records [synthetic $lag_a $lag_b 38 2 1 2]
+    lset records 12 1 -0.O52
+    measure::resonator_fit $records {*}$r1_lag
+} -returnCodes error -match glob -result {*period 12: '-0.O52' is not a number}
+
+test resonator_fit-4.8 {an empty input} -body {
+    set records [synthetic $lag_a $lag_b 38 2 1 2]
+    lset records 12 1 {}
+    measure::resonator_fit $records {*}$r1_lag
+} -returnCodes error -match glob -result {*period 12: '' is not a number}
 
 # ----------------------------------------------------------------------------
 # largest_magnitude
