@@ -42,7 +42,7 @@ set c2 [expr {$cs2 / $cf2}]
 
 set period   12.5e-9
 set edge     50e-12
-set periods  34
+set periods  38
 set first    2
 
 # Period n starts at start + n * period. The offsets are the settle bench's,
@@ -518,7 +518,7 @@ for {set n 0} {$n < $periods} {incr n} {
 close $table
 
 if {[catch {
-    set fit(r1) [measure::resonator_fit $records(r1) 2 1 $first 1]
+    set fit(r1) [measure::resonator_fit $records(r1) 2 1 $first 1 1]
     set fit(r2) [measure::resonator_fit $records(r2) 1 2 $first 0]
 } message]} {
     fail $message
@@ -552,8 +552,11 @@ foreach resonator {r1 r2} sign {1 -1} {
         set previous($resonator,$bank) [dict get $coefficients previous]
     }
 }
+# The square lag is a distortion common to both banks, so only the linear
+# sampling time enters the skew and the image.
 foreach bank {A B} {
     set sampling($bank) [expr {[dict get $fit(r1) $bank slope] / [dict get $fit(r1) $bank input]}]
+    set lag_square($bank) [expr {[dict get $fit(r1) $bank square] / [dict get $fit(r1) $bank input]}]
 }
 
 # The loop suppresses a common error of a bank's input and DAC gains by at
@@ -611,12 +614,15 @@ foreach bank {A B} {
     puts "r1_previous_gain_$tag = [format %.5f $previous(r1,$bank)]"
     puts "r2_previous_gain_$tag = [format %.5f $previous(r2,$bank)]"
     puts "r1_sampling_ps_$tag = [format %.2f [expr {1e12 * $sampling($bank)}]]"
+    puts "r1_lag_square_ps_v2_$tag = [format %.2f [expr {1e12 * $lag_square($bank)}]]"
 }
 puts "r2_ratio_error_pct = [format %.4f $ratio_error]"
 foreach resonator {r1 r2} {
     puts "${resonator}_input_mismatch_pct = [format %.4f $input_mismatch($resonator)]"
     puts "${resonator}_dac_mismatch_pct = [format %.4f $dac_mismatch($resonator)]"
 }
+puts "r1_ratio_difference_pct = [format %.4f [expr {200.0 * ($gain(r1,A) / $dac(r1,A) - $gain(r1,B) / $dac(r1,B))
+    / ($gain(r1,A) / $dac(r1,A) + $gain(r1,B) / $dac(r1,B))}]]"
 puts "r1_skew_ps = [format %.3f [expr {1e12 * ($sampling(A) - $sampling(B))}]]"
 puts "image_dbc = [format %.2f $image]"
 foreach resonator {r1 r2} {
