@@ -9,16 +9,18 @@ Pole and Image of the Resonators
 1. Bench
 ========
 
-The resonator bench runs R1 and R2 together for 34 periods from a preset
+The resonator bench runs R1 and R2 together for 38 periods from a preset
 state, with R2's input taken from R1's output, the phases, windows and
 exchange lines of the settle bench through 50 ohm, and a random bit
 sequence of its own for each resonator. It fits each bank's held outputs
 to the loop equations with a feedback coefficient and an offset per
-exchange state (section 7), and prints each resonator's pole radius error,
-the input and DAC gains of each bank, R2's y1 coefficient against its DAC
-coefficient, the bank-to-bank gain mismatch and sampling skew, the image
-that they give at fs/4 - 1 MHz, the offsets and the fit's residuals. A run
-costs about 6.2 million PSP evaluations (65 s at typ on the schematics).
+exchange state, and R1's also with a sampling lag that grows with the
+square of the input (section 7). It prints each resonator's pole radius
+error, the input and DAC gains of each bank, R2's y1 coefficient against
+its DAC coefficient, the bank-to-bank gain mismatch and sampling skew, the
+image that they give at fs/4 - 1 MHz, the offsets and the fit's
+residuals. A run costs 6.7 to 7.1 million PSP evaluations (64 to 128 s
+of CPU with ota and bank1 extracted, three runs at a time).
 
 2. Failure
 ==========
@@ -127,7 +129,8 @@ another stimulus seed or a longer record, and attempt 11 a copy of its
 deck. Attempts 10 and 12 to 16, and attempt 17 on the schematics at
 slow_cold, changed copies of the schematic netlists. Attempts 18 to 26,
 except those marked drawn, changed the input gates and their drivers in
-a copy of attempt 17's extracted netlist.
+a copy of attempt 17's extracted netlist. Attempt 28 changes the fit
+only (section 7).
 
 ===  ====================================================  =========  ===============  ===============  ===============  =================  ==========
 No.  Change                                                Corner     Netlist          R1 pole (%)      R2 pole (%)      Image (dBc)        Ratio (%)
@@ -181,6 +184,10 @@ No.  Change                                                Corner     Netlist   
      inverter pull-down as before
 27   as 27, drawn                                          slow_cold  extracted, 8     0.143 to 0.225   0.121 to 0.160   -74.09 to -56.96   0.00 to +0.24
 27   as 27, drawn                                          typ        extracted, 8     0.141 to 0.180   0.111 to 0.165   -81.34 to -68.59   -0.03 to +0.03
+28   as 27, R1 fitted with the square lag, 38 periods      slow_cold  extracted, 8     0.189 to 0.269   0.136 to 0.165   -75.73 to -58.09   +0.03 to +0.20
+28   as 28                                                 typ        extracted, 8     0.132 to 0.158   0.109 to 0.172   -74.64 to -67.58   -0.01 to +0.03
+28   as 28                                                 slow_hot   extracted, 8     0.149 to 0.168   0.122 to 0.151   -68.48 to -61.16   +0.01 to +0.12
+28   as 28                                                 fast_hot   extracted, 8     0.107 to 0.123   0.167 to 0.177   -64.52 to -62.26   +0.05 to +0.10
 ===  ====================================================  =========  ===============  ===============  ===============  =================  ==========
 
 In attempts 1 to 5 the y[n-1] term fell from about -1 % to +0.1 % on the
@@ -243,27 +250,30 @@ Power (mW)                      not run        5.534
 Each bank is fitted to the equation below, in which s is the exchange state
 of the transfer, x the resonator's input (u for R1, y1 for R2) and d the
 DAC level. The slope term r, the input's slope at the sampling instant, is
-fitted for R1 only, and it gives each bank's sampling time.
+fitted for R1 only, and it gives each bank's sampling time. The square
+term, with q the lag per square volt of input, is fitted for R1 only.
 
 ::
 
-    y[n] = -a(s) y[n-2] + p y[n-1] + g x[n-k] + g t r[n-k] + c d[n-j] + o(s)
+    y[n] = -a(s) y[n-2] + p y[n-1] + g x[n-k] + g t r[n-k] + g q x[n-k]^2 r[n-k]
+           + c d[n-j] + o(s)
 
 R1 uses k = 2 and j = 1, and R2 uses k = 1 and j = 2. The pole of each
 state remains the square root of a(s). The offset o(s) is fitted per state
 because the charge that a bank's switches inject depends on its exchange
 state, and one offset for both states would show that difference as a pole
-error. A bank therefore has 8 unknowns in R1 and 7 in R2. The fit fails
+error. A bank therefore has 9 unknowns in R1 and 7 in R2. The fit fails
 unless a bank holds at least twice as many equations as unknowns and each
 of its exchange states at least 4, so that a term that the model lacks
 shows in the residual instead of in the coefficients.
 
 With 18 periods a bank had 8 equations, as many as R1's unknowns. The bench
-now runs 34 periods, which gives 16 equations a bank. It prints the offsets
-per bank and state in mV (``r1_offset_mv_a0`` to ``r2_offset_mv_b1``), and
-for each resonator the largest residual of its two banks
-(``r1_residual_mv``), the residual's rms over the degrees of freedom
-(``r1_rms_mv``) and the least equation count of a bank (``r1_equations``).
+ran 34 periods (16 equations a bank) until the square lag was added, and
+now runs 38 (18 equations a bank). It prints the offsets per bank and
+state in mV (``r1_offset_mv_a0`` to ``r2_offset_mv_b1``), and for each
+resonator the largest residual of its two banks (``r1_residual_mv``), the
+residual's rms over the degrees of freedom (``r1_rms_mv``) and the least
+equation count of a bank (``r1_equations``).
 
 The held outputs of the 8 extracted runs at typ were fitted again with the
 first 18, 26 or 34 periods, with one offset for both states or one per
@@ -328,6 +338,86 @@ unknowns) gave R1 0.48 to 0.53 % and an image of -44.3 to -43.3 dBc at
 slow_cold (extracted, 8 samples), against 0.10 to 0.15 % and -50.5 to
 -49.0 dBc with 34 periods, so the bench keeps 34.
 
+The square term is the sampling lag of R1's input gates, which grows with
+the square of the input at slow_cold (section 8). The bench prints q per
+bank in ps per square volt of differential input (``r1_lag_square_ps_v2_a``
+and ``r1_lag_square_ps_v2_b``), and R1's ratio difference
+(``r1_ratio_difference_pct``), bank A's input-to-DAC gain ratio less bank
+B's in percent of their mean. A lag of the same q in both banks distorts
+the input but gives no image, so only the linear sampling time t enters
+the skew and the image. With 9 unknowns a bank the fit needs 18 equations.
+Equations start at period 2 and a bank is used every other period, so 38
+periods is the least record that gives them.
+
+The held outputs of the extracted runs of attempt 28 were fitted again with
+and without the square term, over the first 34 or all 38 periods. The table
+gives the ranges over the 8 samples (resonator bench, ota and bank1
+extracted). The rows with the term over 38 periods are the bench's own
+figures, and the others were refitted from its printed held outputs, which
+are rounded to 1 uV. A fit with the term over 34 periods has 16 equations
+a bank, below the rule, and is given for comparison only.
+
+=========  =======  ===========  ==================  ===================  =======
+Corner     Periods  Square term  Ratio (%)           Image (dBc)          Outside
+=========  =======  ===========  ==================  ===================  =======
+slow_cold  34       without      -0.008 to +0.232    -73.40 to -57.16     2
+slow_cold  34       with         -0.041 to +0.192    -79.07 to -58.56     1
+slow_cold  38       without      +0.082 to +0.251    -66.98 to -56.49     6
+slow_cold  38       with         +0.028 to +0.202    -75.73 to -58.09     4
+typ        34       without      -0.023 to +0.029    -82.09 to -69.07     0
+typ        34       with         +0.025 to +0.066    -68.62 to -64.21     0
+typ        38       without      -0.054 to -0.012    -79.98 to -68.41     0
+typ        38       with         -0.012 to +0.028    -74.64 to -67.58     0
+slow_hot   34       without      -0.236 to -0.092    -66.34 to -57.73     6
+slow_hot   34       with         -0.022 to +0.097    -70.86 to -62.68     0
+slow_hot   38       without      -0.183 to -0.051    -70.71 to -59.64     1
+slow_hot   38       with         +0.011 to +0.124    -68.48 to -61.16     0
+fast_hot   34       without      +0.002 to +0.073    -84.73 to -66.18     0
+fast_hot   34       with         +0.064 to +0.117    -63.92 to -61.09     0
+fast_hot   38       without      +0.002 to +0.062    -82.59 to -66.82     0
+fast_hot   38       with         +0.054 to +0.096    -64.52 to -62.26     0
+=========  =======  ===========  ==================  ===================  =======
+
+With the present input gates the term matters much less than in the trial
+of section 8. At slow_cold q is 24 to 140 ps/V^2 in bank A and 17 to 72 ps/V^2
+in bank B. The term lowers the ratio difference by about 0.05 % at either
+length and leaves R1's residual rms at 0.16 to 0.19 mV, so it is not what
+remains of the miss. The four added periods raise the ratio difference by
+about as much, as the longer record of attempt 9 did, and the image at
+slow_cold misses -60 dBc in 4 samples against 2 before the change.
+
+At typ q reads +72 to +104 ps/V^2 in bank A and -176 to -116 ps/V^2 in
+bank B, with the same sign in every sample, and the skew moves from -1.8
+to +1.6 ps without the term to -4.9 to -1.1 ps with it. Over the bench's
+uniform input the square term correlates with the slope term (0.75), and
+with 18 equations a bank the fit trades one for the other. The image at
+typ stays within -67.6 dBc. At slow_hot q is +32 to +72 ps/V^2 in bank A
+and -567 to -457 ps/V^2 in bank B, the term lowers bank B's residual rms
+from 0.17 to 0.19 mV to 0.10 to 0.13 mV, and it brings the image there
+within -60 dBc at either length, where the fit without it misses in 6
+samples over 34 periods and in 1 over 38.
+
+At fast_hot, where the input gates have the most overdrive, q reads +236
+to +297 ps/V^2 in bank A and -319 to -257 ps/V^2 in bank B, and the skew
+moves to -9.1 to -5.6 ps, which sets the image at -64.5 to -62.3 dBc
+against -82.6 to -66.8 dBc without the term. Banks of opposite q at the
+corner with the least lag show that 18 equations a bank do not separate
+the square lag from the sampling time. The linear sampling time is that
+of a zero input. Taken instead at the record's mean square input (0.017
+V^2, the same for both banks), the skew is -0.4 to +2.5 ps at typ, +0.8
+to +3.2 ps at slow_cold, +4.5 to +6.9 ps at slow_hot and +0.9 to +3.4 ps
+at fast_hot, and the image -68.8, -58.1, -60.4 and -63.3 dBc at worst.
+The bench keeps the sampling time of a zero input.
+
+In the same records at slow_cold, a tenth term beside the square lag, the
+input times its slope (x[n-2] r[n-2]), brought every sample within -60 dBc
+(-87.2 to -61.4 dBc, ratio -0.001 to +0.144 %), and one in abs(x[n-2])
+r[n-2] just did (-60.04 dBc at worst). Terms in x^2, x^3, r^2, x d and
+u[n-1] did not. Those fits have 10 unknowns for 18 equations, below the
+rule. A lag linear in the input cancels between the two sides of a
+symmetric input, so that term is not fitted until a cause for it in the
+circuit is found, and a fit with it would need 42 periods.
+
 8. Image at Slow_cold
 =====================
 
@@ -377,7 +467,10 @@ device count is unchanged. The image at slow_cold is -74.1 to -57.0 dBc,
 against -51.6 dBc at worst in the clean-clone CI run, and 2 of the 8
 samples still miss -60 dBc, with a ratio difference of up to 0.24 % and a
 sampling skew of 2 to 4 ps between the banks. At typ the image is -81.3
-to -68.6 dBc.
+to -68.6 dBc. With the square lag fitted (attempt 28, section 7) the image
+at slow_cold is -75.7 to -58.1 dBc and 4 samples miss, because the term
+explains only about 0.05 % of the remaining ratio difference of +0.03 to
++0.20 %.
 
 The settling and sampling rows of the same designs are listed below
 (``signoff sim --corner slow_cold signoff/ifdsm.toml settle`` and
@@ -455,3 +548,27 @@ to -51.6 dBc, missing -60 dBc in all 8 samples at slow_cold and in none
 at the other corners. With the input gates of section 8 the image at
 slow_cold is -74.1 to -57.0 dBc (extracted, 8 samples), and the row stays
 open there. Slow_hot and fast_hot were not run with those gates.
+
+The table below gives the rows with R1's square lag fitted over 38 periods
+(attempt 28, resonator bench, ota and bank1 extracted, 8 samples). The
+residuals are the largest of the two banks, and the CPU times were taken
+three runs at a time with other simulations on the machine. The same bench
+before the change gave at slow_cold 0.143 to 0.225 %, 0.121 to 0.160 %,
+-74.09 to -56.96 dBc (2 samples outside), a ratio difference of 0.00 to
++0.24 %, residuals of 0.20 to 0.27 and 0.56 to 0.79 mV, 16 equations a
+bank, 6.1 to 6.2 million PSP evaluations and 86 to 104 s a run.
+
+=========  ==============  ==============  ================  ==============  ============  ============  ============  ============  ==========
+Corner     R1 pole (%)     R2 pole (%)     Image (dBc)       Ratio (%)       q, bank A     q, bank B     Residual R1,  Evaluations   CPU (s)
+                                                                             (ps/V^2)      (ps/V^2)      R2 (mV)       (million)
+=========  ==============  ==============  ================  ==============  ============  ============  ============  ============  ==========
+typ        0.132 to 0.158  0.109 to 0.172  -74.64 to -67.58  -0.01 to +0.03  +72 to +104   -176 to -116  0.23, 0.60    6.92 to 6.98  71 to 109
+slow_cold  0.189 to 0.269  0.136 to 0.165  -75.73 to -58.09  +0.03 to +0.20  +24 to +140   +17 to +72    0.26, 0.85    6.81 to 6.88  71 to 96
+slow_hot   0.149 to 0.168  0.122 to 0.151  -68.48 to -61.16  +0.01 to +0.12  +32 to +72    -567 to -457  0.26, 0.37    6.71 to 6.75  64 to 88
+fast_hot   0.107 to 0.123  0.167 to 0.177  -64.52 to -62.26  +0.05 to +0.10  +236 to +297  -319 to -257  0.36, 0.40    7.08 to 7.15  122 to 128
+=========  ==============  ==============  ================  ==============  ============  ============  ============  ============  ==========
+
+Both pole rows are met at every corner with 18 equations a bank. The image
+row is met at typ, slow_hot and fast_hot, and missed at slow_cold in 4 of
+the 8 samples, at -58.09 dBc at worst. The square lag does not close it,
+and at typ and fast_hot it worsens the image through the skew (section 7).
