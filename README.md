@@ -83,10 +83,11 @@ after its largest step. The causes were couplings in the OTA's wiring (the
 boosters' reference beside the folding nodes, long lanes on the folding
 and booster nodes, and a phase line beside VBNC), described in the design
 note on settling of the drawn first resonator. The resonator bench fits
-each bank with an offset per exchange state over 34 periods. Its image row
-is still missed in all eight samples at slow_cold, where R1's two banks
-differ in input gain against DAC gain, and met at the other corners
-(design note on pole and image of the resonators).
+each bank with an offset per exchange state, and R1's banks also with a
+sampling lag that grows with the square of the input, over 38 periods. Its
+image row is still missed at slow_cold, in 4 of the 8 samples (-58.1 dBc at
+worst), where R1's two banks differ in input gain against DAC gain, and met
+at the other corners (design note on pole and image of the resonators).
 
 The crossed corners of the specification's ranges are run outside CI by
 `make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-20,
@@ -174,13 +175,15 @@ Each bench runs one ngspice thread. The table gives the wall-clock time of
 each bench in the run of section 2, with up to eight runs sharing eight
 cores, so the CPU time is somewhat lower. The testmode and startup rows
 give instead the CPU time of single runs, from the design note on the
-loop's CPU time (section 5). The loop bench prints its own cost.
+loop's CPU time (section 5), and the resonator row the CPU time of the
+32 runs of its 38-period bench (design note on pole and image of the
+resonators, section 9). The loop bench prints its own cost.
 
 | Bench | Form | Runs | Seconds a run | PSP evaluations a clock |
 |---|---|---|---|---|
 | loop | command, 290 clocks of the whole core | 4 | 1,329 to 1,445 | 353,550 to 412,661 |
 | testmode | deck, 215.5 clocks of the whole core with tone_check in d_cosim, 207 of them from TEST_EN, stops at DONE | 4 | 1,028 (typ) and 1,110 (slow_cold), CPU alone | 389,000 (typ) and 419,000 (slow_cold), 693 devices |
-| resonator | command, 34 periods of R1 and R2 | 32 | 63 to 112 | about 6 million a run |
+| resonator | command, 38 periods of R1 and R2 | 32 | 64 to 128, CPU, three runs at a time | 6.7 to 7.1 million a run |
 | startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 536 (typ) and 387 (slow_cold), CPU alone | about 24 million a run, 688 devices |
 | clkgen | deck, 19 periods of start-up and 8 checked | 4 | 130 to 138 | |
 | settle, sampling, stability | decks | 12 | 20 to 82 | |
@@ -190,9 +193,9 @@ That run took 37 minutes on eight cores and 270 CPU-minutes in all (the
 three configurations, the layouts, the planted faults and the tests). A
 two-core machine would need about 135 minutes, over CI's 120. The loop and
 test-mode benches are about three fifths of it, and the resonator bench's
-34 periods, which its fit needs, about a sixth. This is not solved yet.
-The test-mode bench costs what the loop does a clock, so only a shorter
-schedule in tone_check or a cheaper core will shorten it. The start-up
-bench took 10 % fewer iterations with trtol 10. KLU would save most of
-its factoring time, but only once its operating point no longer depends
-on the solver.
+34 periods, which its fit then needed, about a sixth. It now runs 38. This
+is not solved yet. The test-mode bench costs what the loop does a clock,
+so only a shorter schedule in tone_check or a cheaper core will shorten
+it. The start-up bench took 10 % fewer iterations with trtol 10. KLU would
+save most of its factoring time, but only once its operating point no
+longer depends on the solver.
