@@ -9,7 +9,9 @@
 * and lines2 serves R2, which samples in P1 and transfers in P2. The
 * output-side lines of the windows (_B and _D) follow the window by 30 ps,
 * an RC delay and a threshold, because the clock generator forms them with
-* one or two inverters after it.
+* one or two inverters after it. The clock generator's own lag is 61 to
+* 515 ps over the corners, and the longer lag costs R1's image about 4 dB
+* at slow_cold.
 
 .subckt lines1 P1 P1E P2 P2E WA WB XA XB D DB
 + P1A P1A_B P1B P1B_B P2A P2A_B P2B P2B_B P1EA P1EB P2EA P2EB
