@@ -79,7 +79,7 @@ rcmi vcmi_s vcmi  10
 * clock, reset and test inputs
 * The clock has 200 ps edges, as a buffer outside the IP drives them. ngspice
 * restarts with small steps at each corner of the source, and 50 ps edges
-* cost 4 % more iterations at slow_cold with the same phase timing.
+* cost 4 % more iterations at slow_cold.
 vclk clk_s 0 pulse(0 {vdd} 0 200p 200p [expr {$period / 2 - 200e-12}] $period)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 [expr {$reset * $period - $period / 4}] 0 [expr {$reset * $period - $period / 4 + 50e-12}] {vdd})

@@ -69,3 +69,38 @@ slow_cold  0.800             0.300            0.326
 slow_hot   0.835             0.328            0.363
 fast_hot   0.436             0.230            0.203
 =========  ================  ===============  ================
+
+4. Clock Edges
+==============
+
+With the clock's edges slowed from 50 to 200 ps (design note on the loop's
+CPU time), the least window gap at the crossed corner ff_high_cold_wcs fell
+from 0.166 to 0.145 ns, under the 0.15 ns of its row (clock generator
+bench, ``signoff sim benches/crossed.toml clkgen``, bank1's present input
+gates). A two-inverter buffer at the clock input, which gives every
+internal gate a fast edge again, left it at 0.145 ns and lowered the gap
+at fast_hot from 0.189 to 0.178 ns, so the buffer was not kept and the
+cause is not traced. The slow inverters that delay each window's rise now
+have 0.5 um NMOS in place of 0.4 um, which adds about 20 ps to the gap at
+the fast corners. No device was added.
+
+The table below gives the clock generator bench with 200 ps edges and the
+0.5 um inverters at the locked and the crossed corners (schematic clock
+generator, ota and bank1 extracted).
+
+================  ================  ===============  ================  ============
+Corner            Least gap (ns)    Early lead (ns)  Window gap (ns)   Order errors
+================  ================  ===============  ================  ============
+typ               0.614             0.246            0.250             0
+slow_cold         0.860             0.277            0.340             0
+slow_hot          0.900             0.304            0.392             0
+fast_hot          0.473             0.218            0.225             0
+ss_high_cold      0.651             0.214            0.248             0
+ff_low_hot        0.551             0.257            0.246             0
+sf_low_hot        0.671             0.277            0.296             0
+sf_high_cold      0.498             0.205            0.201             0
+fs_low_hot        0.742             0.289            0.321             0
+fs_high_cold      0.550             0.210            0.227             0
+ss_low_hot_bcs    0.901             0.301            0.389             0
+ff_high_cold_wcs  0.413             0.196            0.168             0
+================  ================  ===============  ================  ============

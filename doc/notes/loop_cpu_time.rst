@@ -275,15 +275,21 @@ clock edges 200 ps                         50 clocks  slow_cold  28,545      4,5
 clock edges 200 ps                         hand       slow_cold  167,889                         396,565 a clock
 clock edges 200 ps                         hand       typ        151,465                         357,771 a clock
 clock edges 200 ps, present input gates    sim        slow_cold  167,135                         394,784 a clock
+as above, 0.5 um window delay              sim        slow_cold  168,489                         397,983 a clock
 =========================================  =========  =========  ==========  ========  ========  ========================
 
 With 200 ps edges the whole record at slow_cold took 578.9 iterations a
 clock against 602.4, and at typ 522.3 against 552.3. The tone at slow_cold
 moved from -6.088 to -6.086 dBFS. With bank1's present input gates the loop bench gives
 576.3 iterations a clock at slow_cold, 394,784 PSP evaluations, a tone
-error of 0.072 dB, 0.311 V of headroom and 5.01 mW. The clock generator
+error of 0.072 dB, 0.311 V of headroom and 5.01 mW. With the clock generator's
+longer window delay (design note on the latch ring, section 4) it gives
+581.0 iterations a clock, 397,983 evaluations, 0.071 dB and 0.324 V. The clock generator
 bench, also moved to 200 ps edges, gives a least gap of 0.813 ns, an early
 lead of 0.265 ns and a window gap of 0.318 ns at slow_cold against 0.802,
 0.265 and 0.308 ns with 50 ps edges, and 0.440, 0.218 and 0.189 ns at
 fast_hot with the present input gates, with no order error. The test-mode
-bench takes the same clock.
+bench takes the same clock. At the crossed corner ff_high_cold_wcs the
+slower edges narrowed the window gap from 0.166 to 0.145 ns, and the
+clock generator's window delay was lengthened to restore it (design note
+on the latch ring, section 4).

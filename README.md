@@ -90,12 +90,13 @@ worst), where R1's two banks differ in input gain against DAC gain, and met
 at the other corners (design note on pole and image of the resonators).
 
 The crossed corners of the specification's ranges are run outside CI by
-`make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-20,
-R1 extracted, before Cs2 of bank2 was resized and bank1's input gates
-widened). R1's settling misses at
-ss_high_cold and ss_low_hot_bcs (0.120 and 0.144 %), R2's coefficient ratio
-at ff_low_hot and ss_low_hot_bcs (2.03 and 2.02 %, since resized), and the
-stability bench finds no crossover at fs_high_cold and ff_high_cold_wcs.
+`make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-21,
+R1 extracted). R1's settling misses at ss_high_cold and ss_low_hot_bcs
+(0.127 and 0.178 %), and the stability bench gives no phase margin at
+fs_high_cold and ff_high_cold_wcs. The window gap missed at
+ff_high_cold_wcs in that run (0.145 ns). The clock generator's window
+delay was lengthened after it, and its bench, rerun at the eight crossed
+corners, meets every row (0.168 ns there, design note on the latch ring).
 Every other block row is met there.
 
 ## 3. Set-up and use
@@ -127,8 +128,9 @@ from the GDS of a sign-off run of each drawn cell.
 Every bench runs at the four locked corners: typ (tt, 1.20 V, 27 C),
 slow_cold (ss, 1.14 V, -20 C), slow_hot (ss, 1.14 V, 85 C) and fast_hot (ff,
 1.26 V, 85 C). The input is fed through 100 ohm per side, the clock with
-200 ps edges through 50 ohm (design note on the loop's CPU time), and the references VREFP 0.80 V, VREFN 0.40 V,
-VCM 0.60 V and VCMI 0.25 V through 10 ohm. IBIAS is 20 uA. The kit's
+200 ps edges through 50 ohm (design note on the loop's CPU time), and the
+references VREFP 0.80 V, VREFN 0.40 V, VCM 0.60 V and VCMI 0.25 V through
+10 ohm. IBIAS is 20 uA. The kit's
 sg13_lv_nmos and sg13_lv_pmos subcircuits compute each device's junction
 areas and perimeters from its width and finger count when they are left at
 zero, as the schematics leave them. Long nets of the blocks that are not
