@@ -23,22 +23,22 @@ a test capacitor and checks the bitstream in about 200 clocks.
 ## 2. Results
 
 The table below gives each row of the specification and of the project at
-its worst corner, from `.ci/run` on a clean clone of revision b28e92e (the
-run of 2026-12-20, 37 minutes on eight cores), with the first resonator's
-OTA (ota) and banks (bank1) drawn and extracted, and every other block on
-its schematic. `signoff run signoff/ifdsm.toml` ended SIGNOFF OPEN there:
-every row that fails is listed in `signoff/pending`. The real-number model
-is not built.
+its worst corner, from `.ci/run` on a clean clone of revision 941e700 (the
+run of 2026-12-21, 46 minutes on six cores, 257 CPU-minutes), with the
+first resonator's OTA (ota) and banks (bank1) drawn and extracted, and
+every other block on its schematic. `signoff run signoff/ifdsm.toml` ended
+SIGNOFF OPEN there: every row that fails is listed in `signoff/pending`.
+The real-number model is not built.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typ | at most 1 dB | 0.025 dB | typ | R1 extracted | met |
-| function | at most 1 dB | 0.068 dB | slow_cold | R1 extracted | met |
-| headroom_typ | at least 0.30 V | 0.333 V | typ | R1 extracted | met |
-| headroom | at least 0.30 V | 0.314 V | slow_cold | R1 extracted | met |
-| power | at most 6 mW | 5.55 mW | typ | R1 extracted | met |
+| function_typ | at most 1 dB | 0.021 dB | typ | R1 extracted | met |
+| function | at most 1 dB | 0.071 dB | slow_cold | R1 extracted | met |
+| headroom_typ | at least 0.30 V | 0.360 V | typ | R1 extracted | met |
+| headroom | at least 0.30 V | 0.324 V | slow_cold | R1 extracted | met |
+| power | at most 6 mW | 5.61 mW | typ | R1 extracted | met |
 | settling (R1, R2) | at most 0.1 % | 0.092 % (R1) | slow_cold | R1 extracted | met |
-| phase_margin (R1, R2) | at least 60 deg | 61.0 deg (R1) | slow_cold | R1 extracted | met |
+| phase_margin (R1, R2) | at least 60 deg | 60.9 deg (R1) | slow_cold | R1 extracted | met |
 | cm_phase_margin (R1, R2) | at least 45 deg | 99.0 deg | fast_hot | R1 extracted | met |
 | noise | at most 40 uVrms | 31.8 uVrms | fast_hot | R1 extracted | met |
 | test_mode | at most 256 clocks | 207 clocks | all | R1 extracted | met |
@@ -46,19 +46,19 @@ is not built.
 | logic_bench, logic_reset, route, setup_slack, hold_slack | logic rows | not built | | | open |
 | comparator_delay (project) | at most 0.7 ns | 0.584 ns | slow_hot | schematic | met |
 | comparator_sign (project) | 0 | 0 | all | schematic | met |
-| phase_gap (project) | at least 0.25 ns | 0.426 ns | fast_hot | R1 extracted | met |
-| early_lead (project) | at least 0.15 ns | 0.215 ns | fast_hot | R1 extracted | met |
-| window_gap (project) | at least 0.15 ns | 0.186 ns | fast_hot | R1 extracted | met |
+| phase_gap (project) | at least 0.25 ns | 0.473 ns | fast_hot | R1 extracted | met |
+| early_lead (project) | at least 0.15 ns | 0.218 ns | fast_hot | R1 extracted | met |
+| window_gap (project) | at least 0.15 ns | 0.225 ns | fast_hot | R1 extracted | met |
 | phase_order (project) | 0 | 0 | all | R1 extracted | met |
-| r2_ratio (project) | at most 2 % | 0.76 % | fast_hot | bank1 extracted | met |
+| r2_ratio (project) | at most 2 % | 0.75 % | fast_hot | bank1 extracted | met |
 | sampling_residue (project) | at most 0.1 % | 0.031 % | slow_cold | bank1 extracted | met |
-| sampling_tau (project) | at most 0.6 ns | 0.594 ns | slow_cold | bank1 extracted | met |
-| startup_cm (project) | at most 5 mV | 3.91 mV | fast_hot | R1 extracted | met |
-| loop_cost (project) | at most 400,000 | 412,661 | slow_cold | R1 extracted | not met |
-| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.229 to 0.261 V | fast_hot | R1 extracted | met |
-| resonator_pole (project, 8 samples) | at most 0.5 % | 0.143 % | slow_cold | R1 extracted | met |
-| resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 0.199 % | fast_hot | R1 extracted | met |
-| resonator_image (project, 8 samples) | at most -60 dBc | -51.6 dBc | slow_cold | R1 extracted | not met |
+| sampling_tau (project) | at most 0.6 ns | 0.585 ns | slow_cold | bank1 extracted | met |
+| startup_cm (project) | at most 5 mV | 3.89 mV | fast_hot | R1 extracted | met |
+| loop_cost (project) | at most 400,000 | 397,983 | slow_cold | R1 extracted | met |
+| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.228 to 0.261 V | fast_hot | R1 extracted | met |
+| resonator_pole (project, 8 samples) | at most 0.5 % | 0.269 % | slow_cold | R1 extracted | met |
+| resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 0.177 % | fast_hot | R1 extracted | met |
+| resonator_image (project, 8 samples) | at most -60 dBc | -58.1 dBc | slow_cold | R1 extracted | not met |
 
 The phase-order row counts the clock generator's sequence and the DAC
 lines in the eight periods after reset, with RST_N held for the core's
@@ -68,7 +68,7 @@ at slow_cold, because its input common mode has not yet reached VCM
 
 The drawn cells have configurations of their own, each with one row on that
 cell alone (`signoff run signoff/bank1.toml` and `signoff/ota.toml`, both
-ending SIGNOFF PASS in the same session): zero DRC errors in the kit's
+ending SIGNOFF PASS in the same run): zero DRC errors in the kit's
 deck, an LVS match, capacitance-only extraction, bank1's A/B ratio
 difference under a 1 % capacitance gradient at 138 ppm against 200 ppm, and
 ota's phase margin as R1's integrator at 77.1 deg at worst (both extracted
@@ -173,31 +173,31 @@ PSP devices into every whole-circuit bench.
 
 ## 6. CPU time
 
-Each bench runs one ngspice thread. The table gives the wall-clock time of
-each bench in the run of section 2, with up to eight runs sharing eight
-cores, so the CPU time is somewhat lower. The testmode and startup rows
-give instead the CPU time of single runs, from the design note on the
-loop's CPU time (section 5), and the resonator row the CPU time of the
-32 runs of its 38-period bench (design note on pole and image of the
-resonators, section 9). The loop bench prints its own cost.
+Each bench runs one ngspice thread. The table gives the CPU time that
+ngspice reported for each run in a whole `.ci/run` on a clean clone of
+revision 46d0837, held to two cores with `taskset -c 0,1` (the run of
+2026-12-21), so that signoff ran two benches at a time. That revision
+differs from the one of section 2 only by the clock generator's window
+delay (eight gate lengths). The other cores were busy with other runs
+meanwhile. The loop bench prints its own cost.
 
-| Bench | Form | Runs | Seconds a run | PSP evaluations a clock |
+| Bench | Form | Runs | CPU-minutes in all | PSP evaluations a clock |
 |---|---|---|---|---|
-| loop | command, 290 clocks of the whole core | 4 | 1,329 to 1,445 | 353,550 to 412,661 |
-| testmode | deck, 215.5 clocks of the whole core with tone_check in d_cosim, 207 of them from TEST_EN, stops at DONE | 4 | 1,028 (typ) and 1,110 (slow_cold), CPU alone | 389,000 (typ) and 419,000 (slow_cold), 693 devices |
-| resonator | command, 38 periods of R1 and R2 | 32 | 64 to 128, CPU, three runs at a time | 6.7 to 7.1 million a run |
-| startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 536 (typ) and 387 (slow_cold), CPU alone | about 24 million a run, 688 devices |
-| clkgen | deck, 19 periods of start-up and 8 checked | 4 | 130 to 138 | |
-| settle, sampling, stability | decks | 12 | 20 to 82 | |
-| quant, ratio, noise | decks | 12 | under 30 | |
+| loop | command, 290 clocks of the whole core | 4 | 83.4 | 349,407 to 397,983 (section 2's run) |
+| testmode | deck, 215.5 clocks of the whole core with tone_check in d_cosim, stops at DONE | 4 | 58.9 | about the loop's |
+| resonator | command, 38 periods of R1 and R2 | 32 | 49.0 | 6.7 to 7.1 million a run |
+| startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 22.5 | about 24 million a run |
+| clkgen, settle, sampling, stability, quant, ratio, noise, the two cell configurations, the planted faults, the builds and the tests | | | about 36 | |
 
-That run took 37 minutes on eight cores and 270 CPU-minutes in all (the
-three configurations, the layouts, the planted faults and the tests). A
-two-core machine would need about 135 minutes, over CI's 120. The loop and
-test-mode benches are about three fifths of it, and the resonator bench's
-34 periods, which its fit then needed, about a sixth. It now runs 38. This
-is not solved yet. The test-mode bench costs what the loop does a clock,
-so only a shorter schedule in tone_check or a cheaper core will shorten
-it. The start-up bench took 10 % fewer iterations with trtol 10. KLU would
-save most of its factoring time, but only once its operating point no
-longer depends on the solver.
+That run took 127 minutes and 250 CPU-minutes in all, over CI's 120
+minutes on two cores. The run of section 2 took 260 CPU-minutes with six
+cores shared with other runs. The loop and test-mode benches are three
+fifths of it. The loop's cost a clock fell by about 4 % with 200 ps clock
+edges (design note on the loop's CPU time, section 6), and the test-mode
+bench costs what the loop does a clock, so only a shorter schedule in
+tone_check or a cheaper core will shorten it. The start-up bench took
+10 % fewer iterations with trtol 10, and KLU would save most of its
+factoring time once its operating point no longer depends on the solver.
+The resonator bench's 38 periods are what its fit needs (design note on
+pole and image of the resonators). This is not solved yet, and it is
+listed in signoff/pending.
