@@ -71,7 +71,7 @@ cell alone (`signoff run signoff/bank1.toml` and `signoff/ota.toml`, both
 ending SIGNOFF PASS in the same run): zero DRC errors in the kit's
 deck, an LVS match, capacitance-only extraction, bank1's A/B ratio
 difference under a 1 % capacitance gradient at 138 ppm against 200 ppm, and
-ota's phase margin as R1's integrator at 77.1 deg at worst (both extracted
+ota's phase margin as R1's integrator at 78.9 deg at worst (both extracted
 layout). The planted broken common-centroid order in bank1 is caught by its
 row, and the planted bias slip in ota by the settling row of the whole
 circuit.
