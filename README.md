@@ -190,8 +190,8 @@ meanwhile. The loop bench prints its own cost.
 | clkgen, settle, sampling, stability, quant, ratio, noise, the two cell configurations, the planted faults, the builds and the tests | | | about 36 | |
 
 That run took 127 minutes and 250 CPU-minutes in all, over CI's 120
-minutes on two cores. The run of section 2 took 260 CPU-minutes with six
-cores shared with other runs. The loop and test-mode benches are three
+minutes on two cores. The run of section 2 took 257 CPU-minutes on six
+cores. The loop and test-mode benches are three
 fifths of it. The loop's cost a clock fell by about 4 % with 200 ps clock
 edges (design note on the loop's CPU time, section 6), and the test-mode
 bench costs what the loop does a clock, so only a shorter schedule in
