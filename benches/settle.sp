@@ -2,13 +2,14 @@ settle: resonator OTA settling after the largest step
 * ============================================================================
 * settle.sp                    Resonator OTA settling after the largest step
 * ============================================================================
-* Circuit a steps the first resonator, loaded by the second one and the
-* comparator. Circuit b steps the second resonator, loaded by the comparator,
-* with its inputs driven as the first resonator's outputs. Each resonator runs
-* three transfers from a known state, so that the third one takes its output
-* from +0.38 V to -0.38 V differential (the largest step) with the bit
-* arriving 0.7 ns into the phase. The measured transfer phase is then held,
-* and the error 5 ns after its start is taken against the held output.
+* Circuit a steps the first resonator in the core, with its bank lines from
+* the clock generator. Circuit b steps the second resonator, loaded by the
+* comparator, with its inputs driven as the first resonator's outputs and its
+* lines from bench phases. Each resonator runs its transfers from a known
+* state, so that the last one takes its output from +0.38 V to -0.38 V
+* differential (the largest step). That transfer phase is then held, and the
+* error is the largest departure from the held output from 5 ns after the
+* transfer's last switch closes to the end of the phase.
 
 .include spice/res1.spice
 .include spice/res2.spice
@@ -21,10 +22,14 @@ settle: resonator OTA settling after the largest step
 .param ibias_v = 20u
 
 * timing
-.param tp   = 12.5n
-.param ta   = 6.2n
-.param tbit = 0.7n
-.param te   = 50p
+.param tp     = 12.5n
+.param tbit   = 0.7n
+.param te     = 50p
+.param tclk   = 200p
+.param tstart = 1n
+.param thold  = 15n
+.param tm     = {tstart + 3*tp}
+.param tend   = {tm + thold}
 
 * ----------------------------------------------------------------------------
 * Supply
@@ -33,11 +38,21 @@ settle: resonator OTA settling after the largest step
 vsup vdd 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Circuit a: first resonator
+* Circuit a: first resonator in the core
 * ----------------------------------------------------------------------------
-* t = 0 lies in P2 of period -1, with both banks across the OTA. Period j
-* starts at ta + j*tp. Bank A transfers in period 0 (no net charge), bank B
-* in period 1 (to +0.38 V), and bank A again in period 2 (to -0.38 V).
+* Clock generator, bias, both resonators and the comparator are connected as
+* in the core. Only the decided bit comes from a second comparator, whose
+* input the bench sets, so that the DAC lines carry a chosen bit with the
+* comparator's own delay at 1 mV. The clock rises at tstart + j*tp, and
+* RST_N rises 0.3 periods after the edge j = 1, which starts period 0 with
+* bank A straight (period p starts at tstart + (p+1)*tp). Under reset bank A
+* transfers and bank B samples. The clock is then held high from the start
+* of period 2, which holds its transfer.
+*
+*   period  bank  u - v    first resonator
+*   0       A      0       bank A stays at +0.06 V
+*   1       B      +0.8 V  bank B from +0.06 V to +0.38 V
+*   2       A      -0.8 V  bank A exchanged to -0.38 V, the measured transfer
 
 vrpa  rpa   0 {vrefp_v}
 rrpa  rpa   vrefpa 10
@@ -50,76 +65,51 @@ rcia  cia   vcmia 10
 iba   vdd   ibiasa {ibias_v}
 xbiasa ibiasa vbpa vbpca vbnca vbna vdd 0 bias
 
-* input: +0.4 V for both first samples, -0.4 V for the last one
-vinpa inpa 0 pwl(0 0.8 {ta+1n} 0.8 {ta+1.2n} 0.4)
-vinna inna 0 pwl(0 0.4 {ta+1n} 0.4 {ta+1.2n} 0.8)
+* input: +0.4 V for the samples under reset, -0.4 V from period 0
+vinpa inpa 0 pwl(0 0.8 {tstart+tp+1n} 0.8 {tstart+tp+1.2n} 0.4)
+vinna inna 0 pwl(0 0.4 {tstart+tp+1n} 0.4 {tstart+tp+1.2n} 0.8)
 rinpa inpa  vinpa 100
 rinna inna  vinna 100
 
-* phases
-vp1a  sp1a  0 pwl(0 0
-+ {ta+0.2n} 0 {ta+0.2n+te} {vdd} {ta+6n} {vdd} {ta+6n+te} 0
-+ {ta+tp+0.2n} 0 {ta+tp+0.2n+te} {vdd} {ta+tp+6n} {vdd} {ta+tp+6n+te} 0
-+ {ta+2*tp+0.2n} 0 {ta+2*tp+0.2n+te} {vdd})
-vp1ea sp1ea 0 pwl(0 0
-+ {ta+0.2n} 0 {ta+0.2n+te} {vdd} {ta+5.8n} {vdd} {ta+5.8n+te} 0
-+ {ta+tp+0.2n} 0 {ta+tp+0.2n+te} {vdd} {ta+tp+5.8n} {vdd} {ta+tp+5.8n+te} 0
-+ {ta+2*tp+0.2n} 0 {ta+2*tp+0.2n+te} {vdd})
-vp2a  sp2a  0 pwl(0 {vdd} {ta-0.1n} {vdd} {ta-0.1n+te} 0
-+ {ta+6.3n} 0 {ta+6.3n+te} {vdd} {ta+12.4n} {vdd} {ta+12.4n+te} 0
-+ {ta+tp+6.3n} 0 {ta+tp+6.3n+te} {vdd} {ta+tp+12.4n} {vdd} {ta+tp+12.4n+te} 0)
-vp2ea sp2ea 0 pwl(0 {vdd} {ta-0.3n} {vdd} {ta-0.3n+te} 0
-+ {ta+6.3n} 0 {ta+6.3n+te} {vdd} {ta+12.2n} {vdd} {ta+12.2n+te} 0
-+ {ta+tp+6.3n} 0 {ta+tp+6.3n+te} {vdd} {ta+tp+12.2n} {vdd} {ta+tp+12.2n+te} 0)
-vlata slata 0 pwl(0 0 {ta-0.1n} 0 {ta-0.1n+te} {vdd}
-+ {ta+6.3n} {vdd} {ta+6.3n+te} 0 {ta+12.4n} 0 {ta+12.4n+te} {vdd}
-+ {ta+tp+6.3n} {vdd} {ta+tp+6.3n+te} 0 {ta+tp+12.4n} 0 {ta+tp+12.4n+te} {vdd})
-vw1aa sw1aa 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+te} 0
-+ {ta+0.2n} 0 {ta+0.2n+te} {vdd} {ta+12.4n} {vdd} {ta+12.4n+te} 0
-+ {ta+2*tp+0.2n} 0 {ta+2*tp+0.2n+te} {vdd})
-vw1ba sw1ba 0 pwl(0 {vdd} {ta-0.1n} {vdd} {ta-0.1n+te} 0
-+ {ta+tp+0.2n} 0 {ta+tp+0.2n+te} {vdd} {ta+tp+12.4n} {vdd} {ta+tp+12.4n+te} 0)
-vw2aa sw2aa 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+te} 0
-+ {ta+6.3n} 0 {ta+6.3n+te} {vdd} {ta+tp+6n} {vdd} {ta+tp+6n+te} 0)
-vw2ba sw2ba 0 pwl(0 {vdd} {ta+6n} {vdd} {ta+6n+te} 0
-+ {ta+tp+6.3n} 0 {ta+tp+6.3n+te} {vdd})
-vxaa  sxaa  0 pwl(0 0 1n 0 {1n+te} {vdd} {ta+tp+6.15n} {vdd} {ta+tp+6.15n+te} 0)
-vxba  sxba  0 pwl(0 0 {ta+6.15n} 0 {ta+6.15n+te} {vdd})
-vda   sda   0 pwl(0 0
-+ {ta+0.2n+tbit} 0 {ta+0.2n+tbit+te} {vdd} {ta+6.3n} {vdd} {ta+6.3n+te} 0
-+ {ta+2*tp+0.2n+tbit} 0 {ta+2*tp+0.2n+tbit+te} {vdd})
-vdba  sdba  0 pwl(0 0
-+ {ta+tp+0.2n+tbit} 0 {ta+tp+0.2n+tbit+te} {vdd} {ta+tp+6.3n} {vdd} {ta+tp+6.3n+te} 0)
-rp1a  sp1a  p1a 50
-rp2a  sp2a  p2a 50
-rlata slata lata 50
+* clock, reset and test inputs
+vclka sclka 0 pulse(0 {vdd} {tstart} {tclk} {tclk} {tp/2-tclk} {tp})
+bclka hclka 0 v = time < tm + 1n ? v(sclka) : vdd
+rclka hclka clka 50
+vrsta srsta 0 pwl(0 0 {tstart+1.3*tp} 0 {tstart+1.3*tp+50p} {vdd})
+rrsta srsta rsta 50
 rtena 0     tena 50
 rtona 0     tonea 50
 
-xl1a sp1a sp1ea sp2a sp2ea sw1aa sw1ba sxaa sxba sda sdba
-+ p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
-+ dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
-+ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a
-+ wsa_d_1a wsb_d_1a wxa_d_1a wxb_d_1a lines1
-xl2a sp1a sp1ea sp2a sp2ea sw2aa sw2ba sxaa sxba sda sdba
-+ p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
-+ dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
-+ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a
-+ wsa_d_2a wsb_d_2a wxa_d_2a wxb_d_2a lines2
+* bit: +1 mV for the decisions of periods 0 and 2, -1 mV for period 1,
+* each set in the second half of the period before
+vbita sbita 0 pwl(0 0.6005
++ {tstart+1.75*tp} 0.6005 {tstart+1.75*tp+0.1n} 0.5995
++ {tstart+2.75*tp} 0.5995 {tstart+2.75*tp+0.1n} 0.6005)
+vbiba sbiba 0 0.6
+rbita sbita bita 50
+rbiba sbiba biba 50
+xqba  bita biba lata bdpa bdna bqa bqba vdd 0 quant
+
+xclka clka rsta bdpa bdna p1a p2a lata
++ p1a_a p1a_b_a p1b_a p1b_b_a p2a_a p2a_b_a p2b_a p2b_b_a p1ea_a p1eb_a p2ea_a p2eb_a
++ dpa_a dpa_b_a dna_a dna_b_a dpb_a dpb_b_a dnb_a dnb_b_a
++ w1sa_a w1sa_b_a w1sb_a w1sb_b_a w1xa_a w1xa_b_a w1xb_a w1xb_b_a
++ w2sa_a w2sa_b_a w2sb_a w2sb_b_a w2xa_a w2xa_b_a w2xb_a w2xb_b_a
++ w1sa_d_a w1sb_d_a w1xa_d_a w1xb_d_a w2sa_d_a w2sb_d_a w2xa_d_a w2xb_d_a vdd 0 clkgen
 
 xr1a vinpa vinna y1pa y1na vrefpa vrefna vcma vcmia p1a p2a
-+ p1a_1a p1a_b_1a p1b_1a p1b_b_1a p2a_1a p2a_b_1a p2b_1a p2b_b_1a p1ea_1a p1eb_1a p2ea_1a p2eb_1a
-+ dpa_1a dpa_b_1a dna_1a dna_b_1a dpb_1a dpb_b_1a dnb_1a dnb_b_1a
-+ wsa_1a wsa_b_1a wsb_1a wsb_b_1a wxa_1a wxa_b_1a wxb_1a wxb_b_1a
-+ wsa_d_1a wsb_d_1a wxa_d_1a wxb_d_1a
++ p1a_a p1a_b_a p1b_a p1b_b_a p2a_a p2a_b_a p2b_a p2b_b_a p1ea_a p1eb_a p2ea_a p2eb_a
++ dpa_a dpa_b_a dna_a dna_b_a dpb_a dpb_b_a dnb_a dnb_b_a
++ w1sa_a w1sa_b_a w1sb_a w1sb_b_a w1xa_a w1xa_b_a w1xb_a w1xb_b_a
++ w1sa_d_a w1sb_d_a w1xa_d_a w1xb_d_a
 + tena tonea vbpa vbpca vbnca vbna vdd 0 res1
 xr2a y1pa y1na y2pa y2na vrefpa vrefna vcma vcmia p1a p2a
-+ p1a_2a p1a_b_2a p1b_2a p1b_b_2a p2a_2a p2a_b_2a p2b_2a p2b_b_2a p1ea_2a p1eb_2a p2ea_2a p2eb_2a
-+ dpa_2a dpa_b_2a dna_2a dna_b_2a dpb_2a dpb_b_2a dnb_2a dnb_b_2a
-+ wsa_2a wsa_b_2a wsb_2a wsb_b_2a wxa_2a wxa_b_2a wxb_2a wxb_b_2a
-+ wsa_d_2a wsb_d_2a wxa_d_2a wxb_d_2a
++ p1a_a p1a_b_a p1b_a p1b_b_a p2a_a p2a_b_a p2b_a p2b_b_a p1ea_a p1eb_a p2ea_a p2eb_a
++ dpa_a dpa_b_a dna_a dna_b_a dpb_a dpb_b_a dnb_a dnb_b_a
++ w2sa_a w2sa_b_a w2sb_a w2sb_b_a w2xa_a w2xa_b_a w2xb_a w2xb_b_a
++ w2sa_d_a w2sb_d_a w2xa_d_a w2xb_d_a
 + vbpa vbpca vbnca vbna vdd 0 res2
-xqa  y2pa y2na lata dpa dna qa qba vdd 0 quant
+xqa  y2pa y2na lata qdpa qdna qa qba vdd 0 quant
 
 * ----------------------------------------------------------------------------
 * Circuit b: second resonator
@@ -195,11 +185,12 @@ xqb  y2pb y2nb latb dpb dnb qb qbb vdd 0 quant
 * ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
-* The summing nodes and the common-mode control nodes hold charge only. These
-* sources set their charge at t = 0 (summing nodes at VCMI, each control node
-* at the level its refreshed capacitors settle to, outputs at -0.06 V
-* differential) and fade out within 20 ps, so they act as an initial
-* condition and are gone before the first phase edge.
+* The summing nodes, the common-mode control nodes and the idle banks'
+* plates hold charge only. These sources set their charge at t = 0 (summing
+* nodes and summing-side plates at VCMI, each control node at the level its
+* refreshed capacitors settle to, the first resonator's outputs and
+* output-side plates for +0.06 V differential, sampling plates as sampled) and fade out within 20 ps, so
+* they act as an initial condition and are gone before the first phase edge.
 
 .param gi = 1e-2
 .func fade() {max(0, 1-time/20p)}
@@ -209,37 +200,120 @@ bia3 xr2a.sump 0 i={gi}*fade()*(v(xr2a.sump)-v(vcmia))
 bia4 xr2a.sumn 0 i={gi}*fade()*(v(xr2a.sumn)-v(vcmia))
 bia5 xr1a.xota.ctrl 0 i={gi}*fade()*(v(xr1a.xota.ctrl)-v(xr1a.xota.cmref)-(v(y1pa)+v(y1na))/2+v(vcma))
 bia6 xr2a.xota.ctrl 0 i={gi}*fade()*(v(xr2a.xota.ctrl)-v(xr2a.xota.cmref)-(v(y2pa)+v(y2na))/2+v(vcma))
-bia7 y1pa 0 i={gi}*fade()*(v(y1pa)-v(vcma)+0.03)
-bia8 y1na 0 i={gi}*fade()*(v(y1na)-v(vcma)-0.03)
+bia7 y1pa 0 i={gi}*fade()*(v(y1pa)-v(vcma)-0.03)
+bia8 y1na 0 i={gi}*fade()*(v(y1na)-v(vcma)+0.03)
+bia9 y2pa 0 i={gi}*fade()*(v(y2pa)-v(vcma))
+bia10 y2na 0 i={gi}*fade()*(v(y2na)-v(vcma))
+
+* plates of both banks of each resonator (x capacitors on OUTP when straight)
+.func pin(a, b) {{gi}*fade()*(a-b)}
+bpa1 xr1a.xbank.cfx_oa 0 i=pin(v(xr1a.xbank.cfx_oa), v(vcma)+0.03)
+bpa2 xr1a.xbank.cfy_oa 0 i=pin(v(xr1a.xbank.cfy_oa), v(vcma)-0.03)
+bpa3 xr1a.xbank.cfx_sa 0 i=pin(v(xr1a.xbank.cfx_sa), v(vcmia))
+bpa4 xr1a.xbank.cfy_sa 0 i=pin(v(xr1a.xbank.cfy_sa), v(vcmia))
+bpa5 xr1a.xbank.csp_ta 0 i=pin(v(xr1a.xbank.csp_ta), v(vcmia))
+bpa6 xr1a.xbank.csn_ta 0 i=pin(v(xr1a.xbank.csn_ta), v(vcmia))
+bpa7 xr1a.xbank.ctp_ta 0 i=pin(v(xr1a.xbank.ctp_ta), v(vcmia))
+bpa8 xr1a.xbank.ctn_ta 0 i=pin(v(xr1a.xbank.ctn_ta), v(vcmia))
+bpa9 xr1a.xbank.csp_ba 0 i=pin(v(xr1a.xbank.csp_ba), v(vinpa))
+bpa10 xr1a.xbank.csn_ba 0 i=pin(v(xr1a.xbank.csn_ba), v(vinna))
+bpa11 xr1a.xbank.ctp_ba 0 i=pin(v(xr1a.xbank.ctp_ba), v(vcma))
+bpa12 xr1a.xbank.ctn_ba 0 i=pin(v(xr1a.xbank.ctn_ba), v(vcma))
+bpa13 xr1a.xbank.cfx_ob 0 i=pin(v(xr1a.xbank.cfx_ob), v(vcma)+0.03)
+bpa14 xr1a.xbank.cfy_ob 0 i=pin(v(xr1a.xbank.cfy_ob), v(vcma)-0.03)
+bpa15 xr1a.xbank.cfx_sb 0 i=pin(v(xr1a.xbank.cfx_sb), v(vcmia))
+bpa16 xr1a.xbank.cfy_sb 0 i=pin(v(xr1a.xbank.cfy_sb), v(vcmia))
+bpa17 xr1a.xbank.csp_tb 0 i=pin(v(xr1a.xbank.csp_tb), v(vcmia))
+bpa18 xr1a.xbank.csn_tb 0 i=pin(v(xr1a.xbank.csn_tb), v(vcmia))
+bpa19 xr1a.xbank.ctp_tb 0 i=pin(v(xr1a.xbank.ctp_tb), v(vcmia))
+bpa20 xr1a.xbank.ctn_tb 0 i=pin(v(xr1a.xbank.ctn_tb), v(vcmia))
+bpa21 xr1a.xbank.csp_bb 0 i=pin(v(xr1a.xbank.csp_bb), v(vinpa))
+bpa22 xr1a.xbank.csn_bb 0 i=pin(v(xr1a.xbank.csn_bb), v(vinna))
+bpa23 xr1a.xbank.ctp_bb 0 i=pin(v(xr1a.xbank.ctp_bb), v(vcma))
+bpa24 xr1a.xbank.ctn_bb 0 i=pin(v(xr1a.xbank.ctn_bb), v(vcma))
+bpa25 xr2a.xbank.cfx_oa 0 i=pin(v(xr2a.xbank.cfx_oa), v(vcma))
+bpa26 xr2a.xbank.cfy_oa 0 i=pin(v(xr2a.xbank.cfy_oa), v(vcma))
+bpa27 xr2a.xbank.cfx_sa 0 i=pin(v(xr2a.xbank.cfx_sa), v(vcmia))
+bpa28 xr2a.xbank.cfy_sa 0 i=pin(v(xr2a.xbank.cfy_sa), v(vcmia))
+bpa29 xr2a.xbank.csp_ta 0 i=pin(v(xr2a.xbank.csp_ta), v(vcmia))
+bpa30 xr2a.xbank.csn_ta 0 i=pin(v(xr2a.xbank.csn_ta), v(vcmia))
+bpa31 xr2a.xbank.cdp_ta 0 i=pin(v(xr2a.xbank.cdp_ta), v(vcmia))
+bpa32 xr2a.xbank.cdn_ta 0 i=pin(v(xr2a.xbank.cdn_ta), v(vcmia))
+bpa33 xr2a.xbank.csp_ba 0 i=pin(v(xr2a.xbank.csp_ba), v(vcma))
+bpa34 xr2a.xbank.csn_ba 0 i=pin(v(xr2a.xbank.csn_ba), v(vcma))
+bpa35 xr2a.xbank.cdp_ba 0 i=pin(v(xr2a.xbank.cdp_ba), v(vcma))
+bpa36 xr2a.xbank.cdn_ba 0 i=pin(v(xr2a.xbank.cdn_ba), v(vcma))
+bpa37 xr2a.xbank.cfx_ob 0 i=pin(v(xr2a.xbank.cfx_ob), v(vcma))
+bpa38 xr2a.xbank.cfy_ob 0 i=pin(v(xr2a.xbank.cfy_ob), v(vcma))
+bpa39 xr2a.xbank.cfx_sb 0 i=pin(v(xr2a.xbank.cfx_sb), v(vcmia))
+bpa40 xr2a.xbank.cfy_sb 0 i=pin(v(xr2a.xbank.cfy_sb), v(vcmia))
+bpa41 xr2a.xbank.csp_tb 0 i=pin(v(xr2a.xbank.csp_tb), v(vcmia))
+bpa42 xr2a.xbank.csn_tb 0 i=pin(v(xr2a.xbank.csn_tb), v(vcmia))
+bpa43 xr2a.xbank.cdp_tb 0 i=pin(v(xr2a.xbank.cdp_tb), v(vcmia))
+bpa44 xr2a.xbank.cdn_tb 0 i=pin(v(xr2a.xbank.cdn_tb), v(vcmia))
+bpa45 xr2a.xbank.csp_bb 0 i=pin(v(xr2a.xbank.csp_bb), v(vcma))
+bpa46 xr2a.xbank.csn_bb 0 i=pin(v(xr2a.xbank.csn_bb), v(vcma))
+bpa47 xr2a.xbank.cdp_bb 0 i=pin(v(xr2a.xbank.cdp_bb), v(vcma))
+bpa48 xr2a.xbank.cdn_bb 0 i=pin(v(xr2a.xbank.cdn_bb), v(vcma))
 bib1 xr2b.sump 0 i={gi}*fade()*(v(xr2b.sump)-v(vcmib))
 bib2 xr2b.sumn 0 i={gi}*fade()*(v(xr2b.sumn)-v(vcmib))
 bib3 xr2b.xota.ctrl 0 i={gi}*fade()*(v(xr2b.xota.ctrl)-v(xr2b.xota.cmref)-(v(y2pb)+v(y2nb))/2+v(vcmb))
 bib4 y2pb 0 i={gi}*fade()*(v(y2pb)-v(vcmb)+0.03)
 bib5 y2nb 0 i={gi}*fade()*(v(y2nb)-v(vcmb)-0.03)
 
+.csparam half = {vdd/2}
+.csparam tm   = {tm}
+.csparam tb   = {2*tp+6n}
+.csparam tend = {tend}
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* The last switch of a transfer is the latest of its phase line, its DAC
+* line and the output-side line of its window to cross VDD/2. The held
+* output is the average of the last 0.5 ns.
+
 .control
 set noaskquit
-save v(y1pa) v(y1na) v(y2pb) v(y2nb)
-tran 50p 44n
+define higher(a, b) (a gt b) * a + (a le b) * b
+save v(y1pa) v(y1na) v(y2pb) v(y2nb) v(p1a_a) v(dpa_a) v(w1xa_d_a) v(p2a_2b) v(wsa_d_2b)
+tran 50p $&tend
 
 let ya = v(y1pa)-v(y1na)
 let yb = v(y2pb)-v(y2nb)
+let tfin = tend - 0.5n
 
-* circuit a: step at 31.4 ns
-meas tran a0 find ya at=31.0n
-meas tran a5 find ya at=36.4n
-meas tran af find ya at=43.0n
-* circuit b: step at 31.3 ns
-meas tran b0 find yb at=30.8n
-meas tran b5 find yb at=36.3n
-meas tran bf find yb at=43.0n
+* circuit a: bank A exchanged in period 2, bit high
+meas tran sa1 when v(p1a_a)=$&half rise=1 td=$&tm
+meas tran sa2 when v(dpa_a)=$&half rise=1 td=$&tm
+meas tran sa3 when v(w1xa_d_a)=$&half rise=1 td=$&tm
+meas tran a0 find ya at=$&tm
+meas tran af avg ya from=$&tfin to=$&tend
+let lasta = higher(higher(sa1, sa2), sa3)
+let froma = lasta + 5n
+let ea = abs(ya - af)
+meas tran emaxa max ea from=$&froma to=$&tfin
 
-let erra = 100*abs(a5-af)/abs(af-a0)
-let errb = 100*abs(b5-bf)/abs(bf-b0)
+* circuit b: bank A straight in P2 of period 2
+meas tran sb1 when v(p2a_2b)=$&half rise=1 td=$&tb
+meas tran sb2 when v(wsa_d_2b)=$&half rise=1 td=$&tb
+meas tran b0 find yb at=$&tb
+meas tran bf avg yb from=$&tfin to=$&tend
+let lastb = higher(sb1, sb2)
+let fromb = lastb + 5n
+let eb = abs(yb - bf)
+meas tran emaxb max eb from=$&fromb to=$&tfin
+
+let erra = 100*emaxa/abs(af-a0)
+let errb = 100*emaxb/abs(bf-b0)
 let stepa = af-a0
 let stepb = bf-b0
+let switcha = (lasta-tm)/1n
+let switchb = (lastb-tb)/1n
 echo "step_v = $&stepa"
 echo "step_v = $&stepb"
+echo "switch_ns = $&switcha"
+echo "switch_ns = $&switchb"
 echo "error_pct = $&erra"
 echo "error_pct = $&errb"
 .endc
