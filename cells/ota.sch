@@ -70,13 +70,13 @@ C {lab_pin.sym} 1420 360 0 1 {name=l26 lab=tn}
 C {lab_pin.sym} 1380 390 0 0 {name=l27 lab=VBPC}
 C {lab_pin.sym} 1420 390 0 1 {name=l28 lab=VDD}
 T {matched to M5} 1470 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=M7 l=0.3u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=M7 l=0.3u w=90u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 490 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 1420 550 0 1 {name=l30 lab=fp}
 C {lab_pin.sym} 1380 520 0 0 {name=l31 lab=gp}
 C {lab_pin.sym} 1420 520 0 1 {name=l32 lab=VSS}
-T {boosted cascode, L 0.3 keeps the booster load small} 1470 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 650 0 0 {name=M8 l=0.3u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {boosted cascode, L 0.3 keeps the booster load small, 90 um keeps it saturated at the lowest output at slow_hot} 1470 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 650 0 0 {name=M8 l=0.3u w=90u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 620 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 1420 680 0 1 {name=l34 lab=fn}
 C {lab_pin.sym} 1380 650 0 0 {name=l35 lab=gn}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 1380 1170 0 0 {name=l51 lab=ctrl}
 C {lab_pin.sym} 1420 1170 0 1 {name=l52 lab=VSS}
 T {matched to M11} 1470 1160 0 0 0.2 0.2 {}
 T {booster reference} 2040 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M13 l=0.3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M13 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 2120 30 0 1 {name=l54 lab=ref}
 C {lab_pin.sym} 2080 0 0 0 {name=l55 lab=VBNC}
 C {lab_pin.sym} 2120 0 0 1 {name=l56 lab=VSS}
-T {replica of M7 at its current density, sets the folding nodes} 2170 -10 0 0 0.2 0.2 {}
+T {below M7's current density, so the sinks stay saturated at slow_cold} 2170 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 130 0 0 {name=M14 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 100 0 1 {name=l57 lab=ref}
 C {lab_pin.sym} 2120 160 0 1 {name=l58 lab=VSS}

@@ -170,6 +170,12 @@ built yet, the entry says so and the item stands in ``signoff/pending``.
      - A start-up bench releases each control node from 0 V and from VDD.
      - row ``startup_cm`` (common mode within 5 mV of its settled level
        after 24 periods, at every corner).
+   * - 19
+     - Read over the held phase, R1 kept a 0.11 % tail at slow_cold, its
+       sinks in the triode region.
+     - high
+     - M13 lifts the folding nodes, and M7 and M8 are 90 um.
+     - row ``settling``, from the last switch, in the core.
    * - R1
      - Each bank's exchange state repeats every four clocks, so an injection
        difference between its two feedback capacitors is an fs/4 input at

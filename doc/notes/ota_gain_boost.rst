@@ -11,6 +11,6 @@ loaded by both the sink and the input pair. A second cascode does not fit in
 the 0.37 V left below the lowest output at 1.14 V.
 
 Each NMOS cascode is now regulated by its own booster: a PMOS-input folded
-amplifier that compares the folding node with a replica of it (M13, M14) and
+amplifier that compares the folding node with a reference level (M13, M14) and
 drives the cascode gate. The DC gain at mid-swing is 61.6 dB at typical and
 58.8 dB at slow_hot.

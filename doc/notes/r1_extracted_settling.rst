@@ -229,4 +229,7 @@ there still has a hump of about 0.1 % between 5 and 5.75 ns that then
 decays with a time constant of about 1.3 ns. About half of it remains with
 all of the OTA's wiring removed, so it lies in the circuit rather than in
 the layout. It grew tenfold with more booster current and did not move with
-a stiffer ref, which points to the boosters' recovery from slewing.
+a stiffer ref.
+Read over the whole held phase from the transfer's last switch, that tail
+missed the row, and its cause and fix are in the design note on the slow
+settling tail of the first resonator.

@@ -82,7 +82,13 @@ analysis. With the cells first drawn, R1 overshot by about 8 % and rang
 after its largest step. The causes were couplings in the OTA's wiring (the
 boosters' reference beside the folding nodes, long lanes on the folding
 and booster nodes, and a phase line beside VBNC), described in the design
-note on settling of the drawn first resonator. The resonator bench fits
+note on settling of the drawn first resonator. The settle bench steps R1
+inside the core with the clock generator's lines and reads the largest
+error from 5 ns after the transfer's last switch closes to the end of the
+held phase. Read that way, R1 left a slow tail of 0.111 % at slow_cold,
+because the folding nodes sat low enough to put the sinks in the triode
+region. M13 now lifts them, and the boosted cascodes are wider (design note
+on the slow settling tail of the first resonator). The resonator bench fits
 each bank with an offset per exchange state, and R1's banks also with a
 sampling lag that grows with the square of the input, over 38 periods. Its
 image row is still missed at slow_cold, in 4 of the 8 samples (-58.1 dBc at
@@ -91,9 +97,13 @@ at the other corners (design note on pole and image of the resonators).
 
 The crossed corners of the specification's ranges are run outside CI by
 `make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-21,
-R1 extracted). R1's settling misses at ss_high_cold and ss_low_hot_bcs
-(0.127 and 0.178 %), and the stability bench gives no phase margin at
-fs_high_cold and ff_high_cold_wcs. The window gap missed at
+R1 extracted). The stability bench gives no phase margin at
+fs_high_cold and ff_high_cold_wcs. R1's settling missed at ss_high_cold and
+ss_low_hot_bcs in that run. The settle bench, rerun alone at the eight
+crossed corners after the OTA change (`signoff sim benches/crossed.toml
+settle`, 2026-12-21), meets the row at seven of them
+(0.076 % at worst, at ss_low_hot_bcs) and gives no figure at fs_high_cold,
+where its operating point fails. The window gap missed at
 ff_high_cold_wcs in that run (0.145 ns). The clock generator's window
 delay was lengthened after it, and its bench, rerun at the eight crossed
 corners, meets every row (0.168 ns there, design note on the latch ring).
