@@ -23,8 +23,9 @@ a test capacitor and checks the bitstream in about 200 clocks.
 ## 2. Results
 
 The table below gives each row of the specification and of the project at
-its worst corner, from `.ci/run` on a clean clone of revision 941e700 (the
-run of 2026-12-21, 46 minutes on six cores, 257 CPU-minutes), with the
+its worst corner, from `.ci/run` on a clean clone of revision f6b7739 (the
+run of 2026-12-21, 47 minutes on eight cores that other simulations shared,
+332 CPU-minutes), with the
 first resonator's OTA (ota) and banks (bank1) drawn and extracted, and
 every other block on its schematic. `signoff run signoff/ifdsm.toml` ended
 SIGNOFF OPEN there: every row that fails is listed in `signoff/pending`.
@@ -32,15 +33,15 @@ The real-number model is not built.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| function_typ | at most 1 dB | 0.021 dB | typ | R1 extracted | met |
-| function | at most 1 dB | 0.071 dB | slow_cold | R1 extracted | met |
-| headroom_typ | at least 0.30 V | 0.360 V | typ | R1 extracted | met |
-| headroom | at least 0.30 V | 0.324 V | slow_cold | R1 extracted | met |
+| function_typ | at most 1 dB | 0.029 dB | typ | R1 extracted | met |
+| function | at most 1 dB | 0.068 dB | slow_cold | R1 extracted | met |
+| headroom_typ | at least 0.30 V | 0.322 V | typ | R1 extracted | met |
+| headroom | at least 0.30 V | 0.311 V | slow_cold | R1 extracted | met |
 | power | at most 6 mW | 5.61 mW | typ | R1 extracted | met |
-| settling (R1, R2) | at most 0.1 % | 0.092 % (R1) | slow_cold | R1 extracted | met |
-| phase_margin (R1, R2) | at least 60 deg | 60.9 deg (R1) | slow_cold | R1 extracted | met |
+| settling (R1, R2) | at most 0.1 % | 0.052 % (R1) | slow_cold | R1 extracted | met |
+| phase_margin (R1, R2) | at least 60 deg | 61.8 deg (R1) | slow_cold | R1 extracted | met |
 | cm_phase_margin (R1, R2) | at least 45 deg | 99.0 deg | fast_hot | R1 extracted | met |
-| noise | at most 40 uVrms | 31.8 uVrms | fast_hot | R1 extracted | met |
+| noise | at most 40 uVrms | 31.0 uVrms | fast_hot | R1 extracted | met |
 | test_mode | at most 256 clocks | 207 clocks | all | R1 extracted | met |
 | sndr, pole, image, agreement | model rows | not built | | | open |
 | logic_bench, logic_reset, route, setup_slack, hold_slack | logic rows | not built | | | open |
@@ -53,12 +54,12 @@ The real-number model is not built.
 | r2_ratio (project) | at most 2 % | 0.75 % | fast_hot | bank1 extracted | met |
 | sampling_residue (project) | at most 0.1 % | 0.031 % | slow_cold | bank1 extracted | met |
 | sampling_tau (project) | at most 0.6 ns | 0.585 ns | slow_cold | bank1 extracted | met |
-| startup_cm (project) | at most 5 mV | 3.89 mV | fast_hot | R1 extracted | met |
-| loop_cost (project) | at most 400,000 | 397,983 | slow_cold | R1 extracted | met |
-| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.228 to 0.261 V | fast_hot | R1 extracted | met |
-| resonator_pole (project, 8 samples) | at most 0.5 % | 0.269 % | slow_cold | R1 extracted | met |
-| resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 0.177 % | fast_hot | R1 extracted | met |
-| resonator_image (project, 8 samples) | at most -60 dBc | -58.1 dBc | slow_cold | R1 extracted | not met |
+| startup_cm (project) | at most 5 mV | 4.21 mV | fast_hot | R1 extracted | met |
+| loop_cost (project) | at most 400,000 | 397,976 | slow_cold | R1 extracted | met |
+| summing_cm_high, summing_cm_low (project) | 0.10 to 0.40 V | 0.228 to 0.266 V | fast_hot | R1 extracted | met |
+| resonator_pole (project, 8 samples) | at most 0.5 % | 0.250 % | slow_cold | R1 extracted | met |
+| resonator_pole_r2 (project, 8 samples) | at most 0.5 % | 0.175 % | fast_hot | R1 extracted | met |
+| resonator_image (project, 8 samples) | at most -60 dBc | -58.4 dBc | slow_cold | R1 extracted | not met |
 
 The phase-order row counts the clock generator's sequence and the DAC
 lines in the eight periods after reset, with RST_N held for the core's
@@ -71,7 +72,7 @@ cell alone (`signoff run signoff/bank1.toml` and `signoff/ota.toml`, both
 ending SIGNOFF PASS in the same run): zero DRC errors in the kit's
 deck, an LVS match, capacitance-only extraction, bank1's A/B ratio
 difference under a 1 % capacitance gradient at 138 ppm against 200 ppm, and
-ota's phase margin as R1's integrator at 78.9 deg at worst (both extracted
+ota's phase margin as R1's integrator at 79.4 deg at worst (both extracted
 layout). The planted broken common-centroid order in bank1 is caught by its
 row, and the planted bias slip in ota by the settling row of the whole
 circuit.
@@ -91,7 +92,7 @@ region. M13 now lifts them, and the boosted cascodes are wider (design note
 on the slow settling tail of the first resonator). The resonator bench fits
 each bank with an offset per exchange state, and R1's banks also with a
 sampling lag that grows with the square of the input, over 38 periods. Its
-image row is still missed at slow_cold, in 4 of the 8 samples (-58.1 dBc at
+image row is still missed at slow_cold, in 4 of the 8 samples (-58.4 dBc at
 worst), where R1's two banks differ in input gain against DAC gain, and met
 at the other corners (design note on pole and image of the resonators).
 
@@ -144,10 +145,12 @@ references VREFP 0.80 V, VREFN 0.40 V, VCM 0.60 V and VCMI 0.25 V through
 sg13_lv_nmos and sg13_lv_pmos subcircuits compute each device's junction
 areas and perimeters from its width and finger count when they are left at
 zero, as the schematics leave them. Long nets of the blocks that are not
-drawn carry the kit's wire load (cparasitic) as an estimate. Benches that
-contain the clock generator ramp the supply from zero and start under uic,
-because its latches and the banks' floating capacitors have no DC
-solution.
+drawn carry the kit's wire load (cparasitic) as an estimate. The loop, test-mode
+and clock generator benches ramp the supply from zero and start under uic,
+because the clock generator's latches and the banks' floating capacitors
+have no DC solution. The settle bench finds an operating point instead,
+with the clock generator in reset and every floating plate given its
+charge by sources that fade out within 20 ps.
 
 After VDD and IBIAS are applied, RST_N must be held low for at least 19
 clock periods (237.5 ns), with which the clock generator bench counts no
@@ -193,15 +196,20 @@ meanwhile. The loop bench prints its own cost.
 
 | Bench | Form | Runs | CPU-minutes in all | PSP evaluations a clock |
 |---|---|---|---|---|
-| loop | command, 290 clocks of the whole core | 4 | 83.4 | 349,407 to 397,983 (section 2's run) |
+| loop | command, 290 clocks of the whole core | 4 | 83.4 | 350,226 to 397,976 (section 2's run) |
 | testmode | deck, 215.5 clocks of the whole core with tone_check in d_cosim, stops at DONE | 4 | 58.9 | about the loop's |
 | resonator | command, 38 periods of R1 and R2 | 32 | 49.0 | 6.7 to 7.1 million a run |
 | startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 22.5 | about 24 million a run |
 | clkgen, settle, sampling, stability, quant, ratio, noise, the two cell configurations, the planted faults, the builds and the tests | | | about 36 | |
 
 That run took 127 minutes and 250 CPU-minutes in all, over CI's 120
-minutes on two cores. The run of section 2 took 257 CPU-minutes on six
-cores. The loop and test-mode benches are three
+minutes on two cores. The settle bench has since been rebuilt around the
+whole core (section 2). In the run of section 2 each of its four runs took
+about 3.5 minutes, and the planted bias slip reruns it at every corner, so
+together they cost about 28 minutes against about 11 before. The two-core
+run was not repeated. The run of section 2 took 332 CPU-minutes on eight
+cores that other simulations shared, and its loop runs reported 107
+CPU-minutes against 83.4 above, so the sharing inflated its CPU time. The loop and test-mode benches are three
 fifths of it. The loop's cost a clock fell by about 4 % with 200 ps clock
 edges (design note on the loop's CPU time, section 6), and the test-mode
 bench costs what the loop does a clock, so only a shorter schedule in
