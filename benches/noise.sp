@@ -6,14 +6,16 @@ noise: in-band input-referred noise of the first resonator (estimate)
 * of the first resonator held in its transfer phase, plus the kT/C noise of
 * its sampling capacitors.
 *
-* The resonator keeps the charge that Cs1 takes away from the summing node
-* when its top plate opens, so the noise referred to the input is the
-* differential voltage across the transferring bank's Cs1 at that instant.
-* Sampled at fs, its density at fs/4 is the sum of the continuous spectrum at
-* the odd multiples of fs/4, and the in-band noise is that density times the
-* 1 MHz band. The .noise points sit exactly on those multiples up to 10 GHz.
-* The switches of the bank make noise in this run too, so their
-* transfer-phase share is counted twice (here and in the kT/C term).
+* A bank keeps the charge on its own Cf1 when its window closes, and the
+* summing node's charge stays with the OTA for the other bank, so the noise
+* that the resonator keeps is the differential voltage across the
+* transferring bank's two feedback capacitors. Times Cf1/Cs1 it is referred
+* to the input. Sampled at fs, its density at fs/4 is the sum of the
+* continuous spectrum at the odd multiples of fs/4, and the in-band noise is
+* that density times the 1 MHz band. The .noise points sit exactly on those
+* multiples up to 10 GHz. The switches of the bank make noise in this run
+* too, so their transfer-phase share is counted twice (here and in the kT/C
+* term).
 
 .include spice/res1.spice
 .include spice/res2.spice
@@ -98,8 +100,13 @@ l5    xr1.xota.ctrl dc1 1e3
 e2    dc2   0 vol='v(xr2.xota.cmref)+(v(y2p)+v(y2n))/2-v(vcm)'
 l6    xr2.xota.ctrl dc2 1e3
 
-* differential voltage across bank A's Cs1 (noiseless sensing)
-ecap  ncap  0 vol='v(xr1.xbank.csp_ta)-v(xr1.xbank.csp_ba)-v(xr1.xbank.csn_ta)+v(xr1.xbank.csn_ba)'
+* differential voltage across bank A's feedback capacitors, straight (x from
+* OUTP to SUMN, y from OUTN to SUMP), referred to the input by Cf1/Cs1 with
+* noiseless sensing
+.param cf1 = 2.5p
+.param cs1 = 1.0p
+ecap  ncap  0 vol='(v(xr1.xbank.cfx_oa)-v(xr1.xbank.cfx_sa)-v(xr1.xbank.cfy_oa)+v(xr1.xbank.cfy_sa))*cf1/cs1'
+.csparam csamp = {cs1}
 
 .nodeset v(xr1.xota.fp)=0.2 v(xr1.xota.fn)=0.2 v(y1p)=0.6 v(y1n)=0.6
 
@@ -110,15 +117,14 @@ set noaskquit
 noise v(ncap) vrp lin 251 20e6 10.02e9
 setplot noise1
 
-* band 1 MHz, Cs1 1.0 pF per side, oversampling ratio 40
+* band 1 MHz, oversampling ratio 40
 let band = 1e6
-let cs1  = 1e-12
 let osr  = 40
 let dens = onoise_spectrum^2
 let pota = band*mean(dens)*length(dens)
 
 let tk = $temp + 273.15
-let pktc = 4*1.380649e-23*tk/(cs1*osr)
+let pktc = 4*1.380649e-23*tk/(csamp*osr)
 let vota = 1e6*sqrt(pota)
 let vktc = 1e6*sqrt(pktc)
 let vtot = 1e6*sqrt(pota+pktc)
