@@ -176,6 +176,12 @@ built yet, the entry says so and the item stands in ``signoff/pending``.
      - high
      - M13 lifts the folding nodes, and M7 and M8 are 90 um.
      - row ``settling``, from the last switch, in the core.
+   * - 20
+     - Each bank keeps (Cs1 + Cp) times the OTA's noise on its Cf1, so
+       the noise reaches 49.1 uVrms at fast_hot.
+     - high
+     - None yet, because three OTA attempts missed fast_hot.
+     - row ``noise``, listed in ``signoff/pending``.
    * - R1
      - Each bank's exchange state repeats every four clocks, so an injection
        difference between its two feedback capacitors is an fs/4 input at

@@ -77,10 +77,14 @@ layout). The planted broken common-centroid order in bank1 is caught by its
 row, and the planted bias slip in ota by the settling row of the whole
 circuit.
 
-The noise figure is an estimate, because ngspice has no periodic noise
-analysis: .noise of the charge that R1's transferring bank keeps on its
-two feedback capacitors, referred to the input through Cs1, plus kT/C of
-Cs1. With the cells first drawn, R1 overshot by about 8 % and rang
+The noise figure is an estimate from .noise, because ngspice has no
+periodic noise analysis. It counts the charge that R1's transferring bank
+keeps on its two feedback capacitors, referred to the input through Cs1,
+plus kT/C of Cs1. The row is missed at typ, slow_hot and fast_hot, where
+the summing node's own capacitance adds its share of the OTA's noise to
+the charge that a bank keeps, and three attempts on the OTA did not bring
+fast_hot within the limit (design note on the noise charge kept by the
+first resonator's banks). With the cells first drawn, R1 overshot by about 8 % and rang
 after its largest step. The causes were couplings in the OTA's wiring (the
 boosters' reference beside the folding nodes, long lanes on the folding
 and booster nodes, and a phase line beside VBNC), described in the design
