@@ -189,8 +189,9 @@ xqb  y2pb y2nb latb dpb dnb qb qbb vdd 0 quant
 * plates hold charge only. These sources set their charge at t = 0 (summing
 * nodes and summing-side plates at VCMI, each control node at the level its
 * refreshed capacitors settle to, the first resonator's outputs and
-* output-side plates for +0.06 V differential, sampling plates as sampled) and fade out within 20 ps, so
-* they act as an initial condition and are gone before the first phase edge.
+* output-side plates for +0.06 V differential, sampling plates as sampled)
+* and fade out within 20 ps, so they act as an initial condition and are
+* gone before the first phase edge.
 
 .param gi = 1e-2
 .func fade() {max(0, 1-time/20p)}

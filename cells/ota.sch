@@ -238,7 +238,7 @@ C {lab_pin.sym} 4220 230 0 1 {name=l141 lab=cmref}
 C {lab_pin.sym} 4220 290 0 1 {name=l142 lab=q3}
 C {lab_pin.sym} 4180 260 0 0 {name=l143 lab=VBNC}
 C {lab_pin.sym} 4220 260 0 1 {name=l144 lab=VSS}
-T {keeps M18 at the voltage of M11} 4270 250 0 0 0.2 0.2 {}
+T {keeps M18 near the voltage of M11} 4270 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 390 0 0 {name=M18 l=0.5u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 360 0 1 {name=l145 lab=q3}
 C {lab_pin.sym} 4220 420 0 1 {name=l146 lab=VSS}
