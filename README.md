@@ -25,9 +25,11 @@ a test capacitor and checks the bitstream in about 200 clocks.
 The table below gives each row of the specification and of the project at
 its worst corner, from `.ci/run` on a clean clone of revision f6b7739 (the
 run of 2026-12-21, 47 minutes on eight cores that other simulations shared,
-332 CPU-minutes), with the
-first resonator's OTA (ota) and banks (bank1) drawn and extracted, and
-every other block on its schematic. `signoff run signoff/ifdsm.toml` ended
+332 CPU-minutes), with the first resonator's OTA (ota) and banks (bank1)
+drawn and extracted, and every other block on its schematic. The noise row
+alone comes from the noise bench of the later revision 24c2e24 (its
+`signoff sim` runs at the four corners, R1 extracted), because that
+clean-clone run predates the bench. `signoff run signoff/ifdsm.toml` ended
 SIGNOFF OPEN there: every row that fails is listed in `signoff/pending`.
 The real-number model is not built.
 
@@ -41,7 +43,7 @@ The real-number model is not built.
 | settling (R1, R2) | at most 0.1 % | 0.052 % (R1) | slow_cold | R1 extracted | met |
 | phase_margin (R1, R2) | at least 60 deg | 61.8 deg (R1) | slow_cold | R1 extracted | met |
 | cm_phase_margin (R1, R2) | at least 45 deg | 99.0 deg | fast_hot | R1 extracted | met |
-| noise | at most 40 uVrms | 31.0 uVrms | fast_hot | R1 extracted | met |
+| noise | at most 40 uVrms | 49.1 uVrms | fast_hot | R1 extracted | not met (signoff/pending) |
 | test_mode | at most 256 clocks | 207 clocks | all | R1 extracted | met |
 | sndr, pole, image, agreement | model rows | not built | | | open |
 | logic_bench, logic_reset, route, setup_slack, hold_slack | logic rows | not built | | | open |
