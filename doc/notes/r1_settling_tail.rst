@@ -106,7 +106,10 @@ of 7.5 um). The layout script places the wider devices in the same rows,
 and the drawn OTA passes its DRC, LVS and phase-margin row
 (``signoff run signoff/ota.toml``). The table gives the figures with ota
 and bank1 extracted (``signoff sim signoff/ifdsm.toml BENCH --corner
-CORNER``). The noise figures are those of the noise bench as it stands.
+CORNER``). The noise column comes from the noise bench of that revision,
+which counted only the voltage across Cs1; the bench that counts the
+charge kept on the feedback capacitors gives higher figures (design note
+on the noise charge kept by the first resonator's banks).
 
 ==========  ===========  ===========  ===========  ===========  ==========
 Corner      R1 settling  R2 settling  R1 PM        Start-up     Noise
