@@ -102,7 +102,7 @@ l6    xr2.xota.ctrl dc2 1e3
 
 * differential voltage across bank A's feedback capacitors, straight (x from
 * OUTP to SUMN, y from OUTN to SUMP), referred to the input by Cf1/Cs1 with
-* noiseless sensing
+* noiseless sensing; bank1 draws Cf1 of 50 unit MIM squares and Cs1 of 20
 .param cf1 = 2.5p
 .param cs1 = 1.0p
 ecap  ncap  0 vol='(v(xr1.xbank.cfx_oa)-v(xr1.xbank.cfx_sa)-v(xr1.xbank.cfy_oa)+v(xr1.xbank.cfy_sa))*cf1/cs1'

@@ -83,25 +83,26 @@ The noise figure is an estimate from .noise, because ngspice has no
 periodic noise analysis. It counts the charge that R1's transferring bank
 keeps on its two feedback capacitors, referred to the input through Cs1,
 plus kT/C of Cs1. The row is missed at typ, slow_hot and fast_hot, where
-the summing node's own capacitance adds its share of the OTA's noise to
-the charge that a bank keeps, and three attempts on the OTA did not bring
+the summing node's own capacitance adds its share of the OTA's noise to the
+charge that a bank keeps, and three attempts on the OTA did not bring
 fast_hot within the limit (design note on the noise charge kept by the
-first resonator's banks). With the cells first drawn, R1 overshot by about 8 % and rang
-after its largest step. The causes were couplings in the OTA's wiring (the
-boosters' reference beside the folding nodes, long lanes on the folding
-and booster nodes, and a phase line beside VBNC), described in the design
-note on settling of the drawn first resonator. The settle bench steps R1
-inside the core with the clock generator's lines and reads the largest
-error from 5 ns after the transfer's last switch closes to the end of the
-held phase. Read that way, R1 left a slow tail of 0.111 % at slow_cold,
-because the folding nodes sat low enough to put the sinks in the triode
-region. M13 now lifts them, and the boosted cascodes are wider (design note
-on the slow settling tail of the first resonator). The resonator bench fits
-each bank with an offset per exchange state, and R1's banks also with a
-sampling lag that grows with the square of the input, over 38 periods. Its
-image row is still missed at slow_cold, in 4 of the 8 samples (-58.4 dBc at
-worst), where R1's two banks differ in input gain against DAC gain, and met
-at the other corners (design note on pole and image of the resonators).
+first resonator's banks). With the cells first drawn, R1 overshot by about
+8 % and rang after its largest step. The causes were couplings in the OTA's
+wiring (the boosters' reference beside the folding nodes, long lanes on the
+folding and booster nodes, and a phase line beside VBNC), described in the
+design note on settling of the drawn first resonator. The settle bench
+steps R1 inside the core with the clock generator's lines and reads the
+largest error from 5 ns after the transfer's last switch closes to the end
+of the held phase. Read that way, R1 left a slow tail of 0.111 % at
+slow_cold, because the folding nodes sat low enough to put the sinks in the
+triode region. M13 now lifts them, and the boosted cascodes are wider
+(design note on the slow settling tail of the first resonator). The
+resonator bench fits each bank with an offset per exchange state, and R1's
+banks also with a sampling lag that grows with the square of the input,
+over 38 periods. Its image row is still missed at slow_cold, in 4 of the 8
+samples (-58.4 dBc at worst), where R1's two banks differ in input gain
+against DAC gain, and met at the other corners (design note on pole and
+image of the resonators).
 
 The crossed corners of the specification's ranges are run outside CI by
 `make crossed` and recorded in doc/crossed_corners.rst (run of 2026-12-21,
@@ -152,12 +153,12 @@ references VREFP 0.80 V, VREFN 0.40 V, VCM 0.60 V and VCMI 0.25 V through
 sg13_lv_nmos and sg13_lv_pmos subcircuits compute each device's junction
 areas and perimeters from its width and finger count when they are left at
 zero, as the schematics leave them. Long nets of the blocks that are not
-drawn carry the kit's wire load (cparasitic) as an estimate. The loop, test-mode
-and clock generator benches ramp the supply from zero and start under uic,
-because the clock generator's latches and the banks' floating capacitors
-have no DC solution. The settle bench finds an operating point instead,
-with the clock generator in reset and every floating plate given its
-charge by sources that fade out within 20 ps.
+drawn carry the kit's wire load (cparasitic) as an estimate. The loop,
+test-mode and clock generator benches ramp the supply from zero and start
+under uic, because the clock generator's latches and the banks' floating
+capacitors have no DC solution. The settle bench finds an operating point
+instead, with the clock generator in reset and every floating plate given
+its charge by sources that fade out within 20 ps.
 
 After VDD and IBIAS are applied, RST_N must be held low for at least 19
 clock periods (237.5 ns), with which the clock generator bench counts no
@@ -209,20 +210,21 @@ meanwhile. The loop bench prints its own cost.
 | startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 22.5 | about 24 million a run |
 | clkgen, settle, sampling, stability, quant, ratio, noise, the two cell configurations, the planted faults, the builds and the tests | | | about 36 | |
 
-That run took 127 minutes and 250 CPU-minutes in all, over CI's 120
-minutes on two cores. The settle bench has since been rebuilt around the
-whole core (section 2). In the run of section 2 each of its four runs took
-about 3.5 minutes, and the planted bias slip reruns it at every corner, so
-together they cost about 28 minutes against about 11 before. The two-core
-run was not repeated. The run of section 2 took 332 CPU-minutes on eight
-cores that other simulations shared, and its loop runs reported 107
-CPU-minutes against 83.4 above, so the sharing inflated its CPU time. The loop and test-mode benches are three
-fifths of it. The loop's cost a clock fell by about 4 % with 200 ps clock
-edges (design note on the loop's CPU time, section 6), and the test-mode
-bench costs what the loop does a clock, so only a shorter schedule in
-tone_check or a cheaper core will shorten it. The start-up bench took
-10 % fewer iterations with trtol 10, and KLU would save most of its
-factoring time once its operating point no longer depends on the solver.
+That run took 127 minutes and 250 CPU-minutes in all, over CI's 120 minutes
+on two cores. The settle bench has since been rebuilt around the whole core
+(section 2). In the run of section 2 each of its four runs took about 3.5
+minutes, and the planted bias slip reruns it at every corner, so together
+they cost about 28 minutes against about 11 before. The two-core run was
+not repeated. The run of section 2 took 332 CPU-minutes on eight cores that
+other simulations shared, and its loop runs reported 107 CPU-minutes
+against 83.4 above, so the sharing inflated its CPU time. The loop and
+test-mode benches are three fifths of the two-core run's CPU time. The
+loop's cost a clock fell by about 4 % with 200 ps clock edges (design note
+on the loop's CPU time, section 6), and the test-mode bench costs what the
+loop does a clock, so only a shorter schedule in tone_check or a cheaper
+core will shorten it. The start-up bench took 10 % fewer iterations with
+trtol 10, and KLU would save most of its factoring time once its operating
+point no longer depends on the solver.
 The resonator bench's 38 periods are what its fit needs (design note on
 pole and image of the resonators). This is not solved yet, and it is
 listed in signoff/pending.
