@@ -196,35 +196,34 @@ PSP devices into every whole-circuit bench.
 
 Each bench runs one ngspice thread. The table gives the CPU time that
 ngspice reported for each run in a whole `.ci/run` on a clean clone of
-revision 46d0837, held to two cores with `taskset -c 0,1` (the run of
-2026-12-21), so that signoff ran two benches at a time. That revision
-differs from the one of section 2 only by the clock generator's window
-delay (eight gate lengths). The other cores were busy with other runs
-meanwhile. The loop bench prints its own cost.
+revision a8908f3, held to two cores with `taskset -c 0,1` (the run of
+2026-12-21, with the machine's other cores idle), so that signoff ran two
+benches at a time. The loop bench prints its own cost and the resonator
+bench its PSP evaluations.
 
-| Bench | Form | Runs | CPU-minutes in all | PSP evaluations a clock |
+| Bench | Form | Runs | CPU-minutes in all | Cost |
 |---|---|---|---|---|
-| loop | command, 290 clocks of the whole core | 4 | 83.4 | 350,226 to 397,976 (section 2's run) |
-| testmode | deck, 215.5 clocks of the whole core with tone_check in d_cosim, stops at DONE | 4 | 58.9 | about the loop's |
-| resonator | command, 38 periods of R1 and R2 | 32 | 49.0 | 6.7 to 7.1 million a run |
-| startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 22.5 | about 24 million a run |
-| clkgen, settle, sampling, stability, quant, ratio, noise, the two cell configurations, the planted faults, the builds and the tests | | | about 36 | |
+| loop | command, 290 clocks of the whole core | 4 | 35.5 | 350,241 to 397,985 PSP evaluations a clock |
+| testmode | deck, 215.5 clocks of the whole core with tone_check in d_cosim, stops at DONE | 4 | 28.1 | about the loop's a clock |
+| resonator | command, 38 periods of R1 and R2 | 32 | 19.9 | 6.7 to 7.2 million PSP evaluations a run |
+| startup | deck, four resonator circuits for 32 periods, gear with trtol 10 | 4 | 11.9 | 29,741 to 35,889 Newton iterations a run |
+| clkgen, settle, sampling, stability, quant, ratio, noise, the two cell configurations, the planted faults, the builds and the tests | | | about 19.5 | |
 
-That run took 127 minutes and 250 CPU-minutes in all, over CI's 120 minutes
-on two cores. The settle bench has since been rebuilt around the whole core
-(section 2). In the run of section 2 each of its four runs took about 3.5
-minutes, and the planted bias slip reruns it at every corner, so together
-they cost about 28 minutes against about 11 before. The two-core run was
-not repeated. The run of section 2 took 332 CPU-minutes on eight cores that
-other simulations shared, and its loop runs reported 107 CPU-minutes
-against 83.4 above, so the sharing inflated its CPU time. The loop and
-test-mode benches are three fifths of the two-core run's CPU time. The
-loop's cost a clock fell by about 4 % with 200 ps clock edges (design note
-on the loop's CPU time, section 6), and the test-mode bench costs what the
-loop does a clock, so only a shorter schedule in tone_check or a cheaper
-core will shorten it. The start-up bench took 10 % fewer iterations with
-trtol 10, and KLU would save most of its factoring time once its operating
-point no longer depends on the solver.
-The resonator bench's 38 periods are what its fit needs (design note on
-pole and image of the resonators). This is not solved yet, and it is
-listed in signoff/pending.
+That run took 58.5 minutes and 115 CPU-minutes in all, within CI's 120
+minutes on two cores: bank1 and ota ended SIGNOFF PASS, ifdsm SIGNOFF OPEN
+with only rows of signoff/pending failing, and 174 tests passed.
+The settle deck prints no CPU time; its four runs took 74 to 84 seconds
+each, read from the times of their files. An earlier two-core run, of
+46d0837, took 127 minutes and 250 CPU-minutes while the machine's other
+cores ran other simulations: its loop runs took 83.4 CPU-minutes for the
+same cost a clock, 2.35 times as long. On cores shared that way the
+present run would take about 137 minutes (58.5 times 2.35), so CI's time is met with margin only on
+cores that it does not share. The loop and test-mode benches are over half
+of the CPU time. The loop's cost a clock fell by about 4 % with 200 ps
+clock edges (design note on the loop's CPU time, section 6), and the
+test-mode bench costs what the loop does a clock, so only a shorter
+schedule in tone_check or a cheaper core will shorten it. The start-up
+bench took 10 % fewer iterations with trtol 10, and KLU would save most of
+its factoring time once its operating point no longer depends on the
+solver. The resonator bench's 38 periods are what its fit needs (design
+note on pole and image of the resonators).
